@@ -1,0 +1,38 @@
+# mysenseloop
+SHELL := /bin/bash
+BUILD := build
+CONFIGS := $(wildcard signoff/*.toml)
+IN ?= +20mV
+
+.PHONY: all sequencer typ test unit signoff clean
+
+all: sequencer
+
+sequencer: $(BUILD)/sequencer_ngspice.so
+
+# vlnggen names the library after the first .v file and works in the current folder
+$(BUILD)/sequencer_ngspice.so: rtl/sequencer_ngspice.v rtl/sequencer.sv
+	mkdir -p $(BUILD)/vlnggen
+	cd $(BUILD)/vlnggen && rm -rf sequencer_ngspice_obj_dir && \
+	  ngspice vlnggen ../../rtl/sequencer_ngspice.v ../../rtl/sequencer.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $(BUILD)/vlnggen/sequencer_ngspice.so || { cat $(BUILD)/vlnggen/vlnggen.log; exit 1; }
+	cp $(BUILD)/vlnggen/sequencer_ngspice.so $@
+
+typ: sequencer
+	tclsh scripts/typ.tcl $(IN)
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: sequencer
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	  last=$$(tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	done; exit $$status
+
+test: sequencer unit signoff
+
+clean:
+	rm -rf $(BUILD)

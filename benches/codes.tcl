@@ -1,0 +1,41 @@
+#!/usr/bin/env tclsh
+# Figures from the loop codes that a channel bench wrote to codes.dat.
+# usage: tclsh benches/codes.tcl function|gain|offset|recovery [folder]
+
+source [file join [file dirname [info script]] .. scripts loopcodes.tcl]
+
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: codes.tcl function|gain|offset|recovery ?folder?"
+    exit 2
+}
+set bench [lindex $argv 0]
+if {[llength $argv] == 2} {
+    set folder [lindex $argv 1]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    puts stderr "codes.tcl: no folder given and SIGNOFF_DIR is unset"
+    exit 2
+}
+if {![info exists env(SIGNOFF_VDD)]} {
+    puts stderr "codes.tcl: SIGNOFF_VDD is unset"
+    exit 2
+}
+
+if {[catch {
+    set records [loopcodes::periods [loopcodes::read_table [file join $folder codes.dat]] $env(SIGNOFF_VDD)]
+    switch -- $bench {
+        function { set figures [loopcodes::function_figures $records] }
+        gain     { set figures [loopcodes::gain_figures $records] }
+        offset   { set figures [loopcodes::offset_figures $records] }
+        recovery { set figures [loopcodes::recovery_figures $records] }
+        default  { error "unknown bench $bench" }
+    }
+} message]} {
+    puts stderr "codes.tcl: $message"
+    exit 1
+}
+
+dict for {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,77 @@
+* mysenseloop recording channel: the leaves wired, with estimated wire loads
+*
+* The sequencer runs through d_cosim and drives every control through an
+* XSPICE bridge. Each leaf buffers its controls with its own inverters, so no
+* bridge drives a switch gate. A d_cosim node list starts at the highest bit.
+
+.subckt channel INP INN VREF VCM IBIAS CLK RST_N TEST
++ CODE4 CODE3 CODE2 CODE1 CODE0 CODE_VALID VDDA AVSS
+
+* input side
+xinput INP INN XP XN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN
++ CHA CHB ISO VDDA AVSS input_array
+xdac DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN
++ BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN VREF VDDA AVSS dac_driver
+
+* Gm, integrator and bias
+xgm XP XN LOP LON SPP SPN SNP SNN AZ OCA OCB SMP RST VTREP VBP VDMP VCM
++ VDDA AVSS gm
+xfilter SPP SPN SNP SNN LOP LON RST VCP VCN VCM VDDA AVSS loop_filter
+xbias IBIAS VTREP VBP VCP VCN VDMP VDDA AVSS bias
+
+* quantiser
+xsar LOP LON TOPP TOPN SMP SBP3 SBP2 SBP1 SBP0 SBN3 SBN2 SBN1 SBN0
++ VREF VDDA AVSS sar_array
+xcomp TOPP TOPN CKC COMP VDDA AVSS comparator
+
+* wire loads
+xwxp XP AVSS cparasitic c=12f
+xwxn XN AVSS cparasitic c=12f
+xwlop LOP AVSS cparasitic c=25f
+xwlon LON AVSS cparasitic c=25f
+xwtopp TOPP AVSS cparasitic c=8f
+xwtopn TOPN AVSS cparasitic c=8f
+xwsp1 SPP AVSS cparasitic c=4f
+xwsp2 SPN AVSS cparasitic c=4f
+xwsn1 SNP AVSS cparasitic c=4f
+xwsn2 SNN AVSS cparasitic c=4f
+xwcomp COMP AVSS cparasitic c=5f
+xwiso ISO AVSS cparasitic c=6f
+xwcha CHA AVSS cparasitic c=6f
+xwchb CHB AVSS cparasitic c=6f
+xwaz AZ AVSS cparasitic c=6f
+xwoca OCA AVSS cparasitic c=6f
+xwocb OCB AVSS cparasitic c=6f
+xwsmp SMP AVSS cparasitic c=8f
+xwrst RST AVSS cparasitic c=8f
+xwckc CKC AVSS cparasitic c=5f
+
+* sequencer
+aclkin [CLK RST_N TEST COMP] [dclk drst_n dtest dcomp] seq_in
+.model seq_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p)
+
+aseq [dclk drst_n dtest dcomp]
++ [dcode4 dcode3 dcode2 dcode1 dcode0 dvalid diso dcha dchb
++  ddp4 ddp3 ddp2 ddp1 ddp0 dtp dtn
++  daz doca docb dsmp drst dsbp3 dsbp2 dsbp1 dsbp0 dsbn3 dsbn2 dsbn1 dsbn0 dckc]
++ null sequencer
+.model sequencer d_cosim simulation="$ROOT/build/sequencer_ngspice.so"
+
+* DN is the complement of DP in every state of the sequencer
+adn4 ddp4 ddn4 seq_not
+adn3 ddp3 ddn3 seq_not
+adn2 ddp2 ddn2 seq_not
+adn1 ddp1 ddn1 seq_not
+adn0 ddp0 ddn0 seq_not
+.model seq_not d_inverter(rise_delay=100p fall_delay=100p)
+
+aseqout
++ [dcode4 dcode3 dcode2 dcode1 dcode0 dvalid diso dcha dchb
++  ddp4 ddp3 ddp2 ddp1 ddp0 ddn4 ddn3 ddn2 ddn1 ddn0 dtp dtn
++  daz doca docb dsmp drst dsbp3 dsbp2 dsbp1 dsbp0 dsbn3 dsbn2 dsbn1 dsbn0 dckc]
++ [CODE4 CODE3 CODE2 CODE1 CODE0 CODE_VALID ISO CHA CHB
++  DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN
++  AZ OCA OCB SMP RST SBP3 SBP2 SBP1 SBP0 SBN3 SBN2 SBN1 SBN0 CKC] seq_out
+.model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
+
+.ends channel

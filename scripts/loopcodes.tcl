@@ -1,0 +1,255 @@
+# Loop codes from a channel transient, and the figures made from them.
+#
+# A deck writes its samples with `set wr_singlescale` and `set wr_vecnames`:
+# a header of vector names, then one row of numbers for every point of a grid
+# that falls between clock edges. Names may carry ngspice's v(...) wrapper.
+
+namespace eval loopcodes {
+    variable lsb_volts [expr {2.0 * 0.1 / 60.0}]
+    variable masked_after_step 3
+}
+
+# read a wrdata table into a dict of column lists
+proc loopcodes::read_table {path} {
+    if {![file exists $path]} {
+        error "no sample file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "sample file $path has no rows"
+    }
+
+    set names {}
+    foreach name [lindex $lines 0] {
+        regsub {^v\((.*)\)$} [string tolower $name] {\1} name
+        lappend names $name
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+
+    set row_number 1
+    foreach line [lrange $lines 1 end] {
+        incr row_number
+        if {[llength $line] != [llength $names]} {
+            error "row $row_number of $path has [llength $line] fields, the header [llength $names]"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "row $row_number of $path: '$value' is no number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# one record a loop period, taken where SMP has just fallen (the sample instant)
+proc loopcodes::periods {columns vdd} {
+    foreach needed {time code4 code3 code2 code1 code0 code_valid smp vdiff test} {
+        if {![dict exists $columns $needed]} {
+            error "sample file lacks the column $needed"
+        }
+    }
+    set threshold [expr {$vdd / 2.0}]
+    set records {}
+    set previous_smp 0
+    set index 0
+    foreach smp [dict get $columns smp] {
+        set high [expr {$smp > $threshold}]
+        if {$previous_smp && !$high} {
+            set code 0
+            foreach bit {code4 code3 code2 code1 code0} {
+                set code [expr {2 * $code + ([lindex [dict get $columns $bit] $index] > $threshold)}]
+            }
+            lappend records [dict create \
+                time  [lindex [dict get $columns time] $index] \
+                code  $code \
+                valid [expr {[lindex [dict get $columns code_valid] $index] > $threshold}] \
+                vdiff [lindex [dict get $columns vdiff] $index] \
+                test  [expr {[lindex [dict get $columns test] $index] > $threshold}]]
+        }
+        set previous_smp $high
+        incr index
+    }
+    if {[llength $records] == 0} {
+        error "no sample instant found: SMP never fell"
+    }
+    return $records
+}
+
+proc loopcodes::ideal_code {vdiff} {
+    variable lsb_volts
+    return [expr {15.5 + $vdiff / $lsb_volts}]
+}
+
+proc loopcodes::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of no codes"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# valid codes grouped into runs of equal input and mode, the first codes after
+# an input step dropped as the loop settles
+proc loopcodes::segments {records} {
+    variable masked_after_step
+    set segments {}
+    set current {}
+    set key {}
+    set since_step 0
+    foreach record $records {
+        set record_key [list [dict get $record test] [format %.4f [dict get $record vdiff]]]
+        if {$record_key ne $key} {
+            if {[llength $current]} {
+                lappend segments [dict create key $key codes $current]
+            }
+            set current {}
+            set key $record_key
+            set since_step 0
+        }
+        incr since_step
+        if {!([dict get $record valid])} {
+            # a masked code closes a test block
+            if {[llength $current]} {
+                lappend segments [dict create key $key codes $current]
+                set current {}
+            }
+            continue
+        }
+        if {$since_step <= $masked_after_step} {
+            continue
+        }
+        lappend current [dict get $record code]
+    }
+    if {[llength $current]} {
+        lappend segments [dict create key $key codes $current]
+    }
+    return $segments
+}
+
+proc loopcodes::require_codes {codes count what} {
+    if {[llength $codes] < $count} {
+        error "$what: [llength $codes] valid codes, $count needed"
+    }
+    return [lrange $codes 0 [expr {$count - 1}]]
+}
+
+# +20 mV from the supply ramp: mean of 32 valid codes, and the worst code
+# from the third valid one on
+proc loopcodes::function_figures {records} {
+    set valid {}
+    foreach record $records {
+        if {[dict get $record valid]} {
+            lappend valid $record
+        }
+    }
+    if {[llength $valid] < 32} {
+        error "function: [llength $valid] valid codes, 32 needed"
+    }
+    set valid [lrange $valid 0 31]
+    set ideal [ideal_code [dict get [lindex $valid 0] vdiff]]
+    set codes {}
+    foreach record $valid {
+        lappend codes [dict get $record code]
+    }
+    set worst 0.0
+    foreach code [lrange $codes 2 end] {
+        set error [expr {abs($code - $ideal)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return [dict create \
+        mean_code [mean $codes] \
+        ideal_code $ideal \
+        code_error_lsb [expr {abs([mean $codes] - $ideal)}] \
+        startup_error_lsb $worst]
+}
+
+# external input at two levels, then the test blocks (+8 first, then -8)
+proc loopcodes::gain_figures {records} {
+    set external {}
+    set test_blocks {}
+    foreach segment [segments $records] {
+        lassign [dict get $segment key] test vdiff
+        if {$test} {
+            lappend test_blocks [require_codes [dict get $segment codes] 16 "test block"]
+        } else {
+            lappend external [list $vdiff [require_codes [dict get $segment codes] 16 "input $vdiff V"]]
+        }
+    }
+    if {[llength $external] != 2} {
+        error "gain: [llength $external] external input levels, 2 needed"
+    }
+    if {[llength $test_blocks] < 2} {
+        error "gain: [llength $test_blocks] test blocks, 2 needed"
+    }
+
+    lassign [lindex $external 0] v_first codes_first
+    lassign [lindex $external 1] v_second codes_second
+    if {$v_first == $v_second} {
+        error "gain: both input levels are $v_first V"
+    }
+    set ideal_span [expr {[ideal_code $v_first] - [ideal_code $v_second]}]
+    set external_gain [expr {([mean $codes_first] - [mean $codes_second]) / $ideal_span}]
+    set test_gain [expr {([mean [lindex $test_blocks 0]] - [mean [lindex $test_blocks 1]]) / 16.0}]
+    return [dict create \
+        external_gain $external_gain \
+        test_gain $test_gain \
+        gain_error_pct [expr {abs($external_gain - 1.0) * 100.0}] \
+        test_mismatch_pct [expr {abs($test_gain / $external_gain - 1.0) * 100.0}]]
+}
+
+# shorted inputs: mean of 16 valid codes against mid-scale, in input volts
+proc loopcodes::offset_figures {records} {
+    variable lsb_volts
+    set codes {}
+    foreach record $records {
+        if {[dict get $record valid]} {
+            lappend codes [dict get $record code]
+        }
+    }
+    set codes [require_codes $codes 16 offset]
+    set offset [expr {([mean $codes] - [ideal_code 0.0]) * $lsb_volts}]
+    return [dict create offset_mv [expr {abs($offset) * 1000.0}]]
+}
+
+# step of the input: the worst code from the third loop sample after the
+# step, against the mean of the last 8 codes
+proc loopcodes::recovery_figures {records} {
+    set step_index -1
+    set index 0
+    set first [dict get [lindex $records 0] vdiff]
+    foreach record $records {
+        if {[dict get $record valid] && $step_index < 0 && [dict get $record vdiff] != $first} {
+            set step_index $index
+        }
+        incr index
+    }
+    if {$step_index < 0} {
+        error "recovery: no input step among the valid codes"
+    }
+    set after {}
+    foreach record [lrange $records $step_index end] {
+        if {![dict get $record valid]} {
+            error "recovery: a masked code after the step"
+        }
+        lappend after [dict get $record code]
+    }
+    if {[llength $after] < 12} {
+        error "recovery: [llength $after] codes after the step, 12 needed"
+    }
+    set final [mean [lrange $after end-7 end]]
+    set worst 0.0
+    foreach code [lrange $after 2 end] {
+        set error [expr {abs($code - $final)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return [dict create final_code $final error_lsb $worst]
+}
