@@ -71,7 +71,7 @@ module sequencer (
     state_t s;
     s = '0;
     s.half          = 4'd15;
-    s.reset_periods = 3'(RESET_PERIODS);
+    s.reset_periods = 3'(RESET_PERIODS + 1);
     s.masked        = 2'(MASKED_CODES);
     s.code          = 5'd15;
     s.iso           = 1'b1;
@@ -106,7 +106,8 @@ module sequencer (
     n.half = h;
     wrapped = (h < s.half);
 
-    // reset bookkeeping, once a period
+    // reset bookkeeping, once a period: the count starts one higher because
+    // the period in which the cause ends is not a whole one
     if (test_in != s.mode) begin
       n.mode          = test_in;
       n.reset_periods = 3'(RESET_PERIODS + 1);

@@ -38,7 +38,7 @@ proc loopcodes::read_table {path} {
             error "row $row_number of $path has [llength $line] fields, the header [llength $names]"
         }
         foreach name $names value $line {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "row $row_number of $path: '$value' is no number"
             }
             dict lappend columns $name $value

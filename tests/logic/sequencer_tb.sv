@@ -43,10 +43,17 @@ module sequencer_tb;
 
   // integrate in the windows: k = 1 over the two windows
   real dac_a, dac_b;
-  always @(posedge clk or negedge clk) begin
-    if (oca && cha) u += (x - ((dn - 15.5) - (dp - 15.5)) / 2.0 ) / 8.0;
-    if (ocb && chb) u += (x - ((dp - 15.5) - (dn - 15.5)) / 2.0 ) / 8.0;
+  real input_a, input_b;
+  always_comb begin
+    input_a = cha ? x : (tp ? 8.0 : (tn ? -8.0 : 0.0));
+    input_b = chb ? x : (tn ? 8.0 : (tp ? -8.0 : 0.0));
   end
+  always @(posedge clk or negedge clk) begin
+    if (oca) u += (input_a - ((dn - 15.5) - (dp - 15.5)) / 2.0 ) / 8.0;
+    if (ocb) u += (input_b - ((dp - 15.5) - (dn - 15.5)) / 2.0 ) / 8.0;
+  end
+
+  always @(dp or dn) #0.1 check(dn == ~dp, "DN is the complement of DP");
 
   initial begin
     comp = 1'b0;
@@ -78,6 +85,8 @@ module sequencer_tb;
   int valid_count = 0;
   real code_sum = 0.0;
   int codes_since_reset = 0;
+  realtime reset_start;
+  real block_sum;
   always @(posedge clk) begin
     if ($isunknown({code, code_valid, iso, cha, chb, dp, dn, tp, tn, az, oca, ocb, smp, rst, sbp, sbn, ckc}) && rst_n)
       unknowns++;
@@ -98,6 +107,25 @@ module sequencer_tb;
     end
     $display("mean code %f over %0d valid codes (ideal %f)", code_sum / valid_count, valid_count, 15.5 + x);
     check((code_sum / valid_count - (15.5 + x)) < 0.5 && (code_sum / valid_count - (15.5 + x)) > -0.5, "mean code");
+
+    // test mode: reset of at least 4 periods, then blocks of 3 masked and 16 valid codes
+    test = 1'b1;
+    @(posedge rst);
+    reset_start = $realtime;
+    @(negedge rst);
+    check($realtime - reset_start >= 4000.0, "test-mode reset shorter than 4 periods");
+    for (int block = 0; block < 2; block++) begin
+      block_sum = 0.0;
+      for (int period = 0; period < 19; period++) begin
+        #400;
+        check(code_valid == (period >= 3), "masking in a test block");
+        check(iso && !cha && !chb, "input isolated in test mode");
+        if (code_valid) block_sum += code;
+        @(negedge smp);
+      end
+      $display("test block %0d: mean code %f", block, block_sum / 16.0);
+      check(block_sum / 16.0 - (block == 0 ? 23.5 : 7.5) < 0.5 && block_sum / 16.0 - (block == 0 ? 23.5 : 7.5) > -0.5, "test block mean");
+    end
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", unknowns);
     $finish;

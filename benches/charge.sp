@@ -1,0 +1,131 @@
+* charge balance of input_array and dac_driver through the source impedance
+
+* supplies and reference
+VDD VDDA 0 {vdd}
+VREFS VREFS 0 {vref}
+RREF VREFS VREF 500
+
+* inputs: common mode +20 mV, Vd 0, 0, +40, -40 mV, then +50 mV at -20 mV common mode
+VINP INPS 0 pwl(0 20m 2100n 20m 2110n 40m 3100n 40m 3110n 0 4100n 0 4110n 5m)
+VINN INNS 0 pwl(0 20m 2100n 20m 2110n 0 3100n 0 3110n 40m 4100n 40m 4110n -45m)
+RINP INPS INP 10k
+RINN INNS INN 10k
+CINP INP 0 1p
+CINN INN 0 1p
+
+* Gm gate stand-in
+* X has no DC path but the 1 TOhm resistors, which only set the operating
+* point and hold X for seconds, as the auto-zero does in the channel.
+CXP XP 0 100f
+CXN XN 0 100f
+VXDC XDC 0 0.35
+RXP XP XDC 1T
+RXN XN XDC 1T
+
+XARRAY INP INN XP XN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN CHA CHB ISO
++ VDDA 0 input_array
+XDRIVER DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN BP4 BP3 BP2 BP1 BP0 BN4 BN3
++ BN2 BN1 BN0 TBP TBN VREF VDDA 0 dac_driver
+
+* sequencer controls, 1 ns edges through 1 kOhm
+* Codes (window A, window B) per period: (15, 16) to start, then (13, 18),
+* (25, 30), (1, 6) and (0, 31). Windows A and B balance 2 codes either side of
+* 15, 27 and 3 in the middle three periods, and the last one gives the
+* largest steps at X for the settling time.
+VDP4 DP4S 0 pwl(0n {vdd} 2375n {vdd} 2376n 0 2687.5n 0 2688.5n {vdd} 3687.5n {vdd} 3688.5n 0 4000n 0 4001n {vdd})
+RDP4 DP4S DP4 1k
+VDP3 DP3S 0 pwl(0n 0 2687.5n 0 2688.5n {vdd} 3000n {vdd} 3001n 0 3375n 0 3376n {vdd} 3687.5n {vdd} 3688.5n 0 4375n 0 4376n {vdd} 5000n {vdd} 5001n 0)
+RDP3 DP3S DP3 1k
+VDP2 DP2S 0 pwl(0n 0 2375n 0 2376n {vdd} 3000n {vdd} 3001n 0 3375n 0 3376n {vdd} 4000n {vdd} 4001n 0 4375n 0 4376n {vdd} 5000n {vdd} 5001n 0)
+RDP2 DP2S DP2 1k
+VDP1 DP1S 0 pwl(0n 0 1375n 0 1376n {vdd} 2000n {vdd} 2001n 0 2375n 0 2376n {vdd} 3000n {vdd} 3001n 0 3375n 0 3376n {vdd} 4000n {vdd} 4001n 0 4375n 0 4376n {vdd} 5000n {vdd} 5001n 0)
+RDP1 DP1S DP1 1k
+VDP0 DP0S 0 pwl(0n 0 4375n 0 4376n {vdd} 5000n {vdd} 5001n 0)
+RDP0 DP0S DP0 1k
+VDN4 DN4S 0 pwl(0n 0 2375n 0 2376n {vdd} 2687.5n {vdd} 2688.5n 0 3687.5n 0 3688.5n {vdd} 4000n {vdd} 4001n 0)
+RDN4 DN4S DN4 1k
+VDN3 DN3S 0 pwl(0n {vdd} 2687.5n {vdd} 2688.5n 0 3000n 0 3001n {vdd} 3375n {vdd} 3376n 0 3687.5n 0 3688.5n {vdd} 4375n {vdd} 4376n 0 5000n 0 5001n {vdd})
+RDN3 DN3S DN3 1k
+VDN2 DN2S 0 pwl(0n {vdd} 2375n {vdd} 2376n 0 3000n 0 3001n {vdd} 3375n {vdd} 3376n 0 4000n 0 4001n {vdd} 4375n {vdd} 4376n 0 5000n 0 5001n {vdd})
+RDN2 DN2S DN2 1k
+VDN1 DN1S 0 pwl(0n {vdd} 1375n {vdd} 1376n 0 2000n 0 2001n {vdd} 2375n {vdd} 2376n 0 3000n 0 3001n {vdd} 3375n {vdd} 3376n 0 4000n 0 4001n {vdd} 4375n {vdd} 4376n 0 5000n 0 5001n {vdd})
+RDN1 DN1S DN1 1k
+VDN0 DN0S 0 pwl(0n {vdd} 4375n {vdd} 4376n 0 5000n 0 5001n {vdd})
+RDN0 DN0S DN0 1k
+VTP TPS 0 pwl(0n 0)
+RTP TPS TP 1k
+VTN TNS 0 pwl(0n 0)
+RTN TNS TN 1k
+VCHA CHAS 0 pwl(0n 0 375n 0 376n {vdd} 687.5n {vdd} 688.5n 0 1375n 0 1376n {vdd} 1687.5n {vdd} 1688.5n 0 2375n 0 2376n {vdd} 2687.5n {vdd} 2688.5n 0 3375n 0 3376n {vdd} 3687.5n {vdd} 3688.5n 0 4375n 0 4376n {vdd} 4687.5n {vdd} 4688.5n 0)
+RCHA CHAS CHA 1k
+VCHB CHBS 0 pwl(0n 0 687.5n 0 688.5n {vdd} 1000n {vdd} 1001n 0 1687.5n 0 1688.5n {vdd} 2000n {vdd} 2001n 0 2687.5n 0 2688.5n {vdd} 3000n {vdd} 3001n 0 3687.5n 0 3688.5n {vdd} 4000n {vdd} 4001n 0 4687.5n 0 4688.5n {vdd} 5000n {vdd} 5001n 0)
+RCHB CHBS CHB 1k
+VISO ISOS 0 pwl(0n {vdd} 375n {vdd} 376n 0 1000n 0 1001n {vdd} 1375n {vdd} 1376n 0 2000n 0 2001n {vdd} 2375n {vdd} 2376n 0 3000n 0 3001n {vdd} 3375n {vdd} 3376n 0 4000n 0 4001n {vdd} 4375n {vdd} 4376n 0 5000n 0 5001n {vdd})
+RISO ISOS ISO 1k
+
+.option method=gear reltol=1e-4
+.save v(XP) v(XN) v(VREF)
+.tran 0.2n 5u
+
+.control
+run
+let xd = v(XP) - v(XN)
+meas tran vrefm find v(VREF) at=4.3u
+let ideal = 60 / (2 * vrefm)
+
+* balance code of each period from windows A and B
+* Window B is mapped onto the code axis of window A (code - 1, sign turned),
+* and the balance is interpolated between the two points. Periods 1 to 3
+* start at 1, 2 and 3 us.
+let dsettle = vector(3)
+let dwindow = vector(3)
+let codea = vector(3)
+let codeb = vector(3)
+let codea[0] = 13
+let codeb[0] = 17
+let codea[1] = 25
+let codeb[1] = 29
+let codea[2] = 1
+let codeb[2] = 5
+let k = 0
+while k < 3
+  let t0 = (k + 1) * 1u
+  let tref = t0 + 370n
+  let tenda = t0 + 686n
+  let tendb = t0 + 998n
+  let tstarta = t0 + 437.5n
+  let tstartb = t0 + 750n
+  meas tran xref find xd at=$&tref
+  meas tran xa find xd at=$&tenda
+  meas tran xb find xd at=$&tendb
+  meas tran wa avg xd from=$&tstarta to=$&tenda
+  meas tran wb avg xd from=$&tstartb to=$&tendb
+  let ya = xa - xref
+  let yb = xref - xb
+  let dsettle[k] = codea[k] + ya * (codeb[k] - codea[k]) / (ya - yb)
+  let ya = wa - xref
+  let yb = xref - wb
+  let dwindow[k] = codea[k] + ya * (codeb[k] - codea[k]) / (ya - yb)
+  let k = k + 1
+end
+
+let ratio = (dsettle[1] - dsettle[2]) / 0.08
+let ratio_error_pct = abs(ratio / ideal - 1) * 100
+let injection_uv = abs(dwindow[0] - 15) / ideal * 1e6
+
+* settling of X after the input-side edges with the largest steps
+meas tran xref4 find xd at=4.370u
+meas tran xa4 find xd at=4.686u
+meas tran xb4 find xd at=4.998u
+let erra = abs(xd - xa4) / abs(xa4 - xref4)
+let errb = abs(xd - xb4) / abs(xb4 - xa4)
+meas tran ta when erra=1e-3 cross=last from=4.376u to=4.686u
+meas tran tb when errb=1e-3 cross=last from=4.6885u to=4.998u
+let settle_ns = max((ta - 4.3755u), (tb - 4.688u)) * 1e9
+
+echo "ratio_error_pct = $&ratio_error_pct"
+echo "settle_ns = $&settle_ns"
+echo "injection_uv = $&injection_uv"
+.endc
+
+.end

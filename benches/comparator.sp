@@ -1,0 +1,85 @@
+comparator: decision time and power, 3 mV alternating input
+
+.option method=gear reltol=1e-4
+
+vdda vdda 0 {vdd}
+
+* clock, 1 ns edges through 1 kOhm
+* A priming edge at 40 ns sets OUT low, then each 1 us period fires at h = 1 to 5.
+vck ck_src 0 pwl(0 0 40n 0 41n {vdd}
++ 162.5n {vdd} 163.5n 0   225n 0 226n {vdd}   287.5n {vdd} 288.5n 0   350n 0 351n {vdd}   412.5n {vdd} 413.5n 0
++ 1162.5n 0 1163.5n {vdd} 1225n {vdd} 1226n 0 1287.5n 0 1288.5n {vdd} 1350n {vdd} 1351n 0 1412.5n 0 1413.5n {vdd})
+rck ck_src ckc 1k
+
+* top-plate stand-in
+* Each input is a floating 16-unit array whose bottom plate moves with every edge, so that the
+* held input alternates between -3 mV and +3 mV and OUT toggles on every decision. The common
+* mode is 0.40 V in the first period and 0.60 V in the second.
+vbp bp_src 0 pwl(0 0.1 162.5n 0.1 163.5n 0.1031 225n 0.1031 226n 0.1 287.5n 0.1 288.5n 0.1031
++ 350n 0.1031 351n 0.1 412.5n 0.1 413.5n 0.1031 900n 0.1031 901n 0.3091
++ 1162.5n 0.3091 1163.5n 0.306 1225n 0.306 1226n 0.3091 1287.5n 0.3091 1288.5n 0.306
++ 1350n 0.306 1351n 0.3091 1412.5n 0.3091 1413.5n 0.306)
+vbn bn_src 0 pwl(0 0.1 162.5n 0.1 163.5n 0.0969 225n 0.0969 226n 0.1 287.5n 0.1 288.5n 0.0969
++ 350n 0.0969 351n 0.1 412.5n 0.1 413.5n 0.0969 900n 0.0969 901n 0.2969
++ 1162.5n 0.2969 1163.5n 0.3 1225n 0.3 1226n 0.2969 1287.5n 0.2969 1288.5n 0.3
++ 1350n 0.3 1351n 0.2969 1412.5n 0.2969 1413.5n 0.3)
+rbp bp_src bp 500
+rbn bn_src bn 500
+xcap_p inp bp cap_cmim w=14u l=14u
+xcap_n inn bn cap_cmim w=14u l=14u
+xwire_p inp 0 cparasitic c=6f
+xwire_n inn 0 cparasitic c=6f
+vdc_p dc_p 0 0.3985
+vdc_n dc_n 0 0.4015
+rdc_p dc_p inp 1g
+rdc_n dc_n inn 1g
+
+xdut inp inn ckc out vdda 0 comparator
+
+* next stage
+cload out 0 5f
+
+.tran 0.1n 2.1u
+
+* decision times, from the CKC edge to OUT at mid-supply
+.meas tran d1 trig v(ckc) val={vdd/2} td=160n cross=1 targ v(out) val={vdd/2} td=160n rise=1
+.meas tran d2 trig v(ckc) val={vdd/2} td=220n cross=1 targ v(out) val={vdd/2} td=220n fall=1
+.meas tran d3 trig v(ckc) val={vdd/2} td=285n cross=1 targ v(out) val={vdd/2} td=285n rise=1
+.meas tran d4 trig v(ckc) val={vdd/2} td=345n cross=1 targ v(out) val={vdd/2} td=345n fall=1
+.meas tran d5 trig v(ckc) val={vdd/2} td=410n cross=1 targ v(out) val={vdd/2} td=410n rise=1
+.meas tran d6 trig v(ckc) val={vdd/2} td=1160n cross=1 targ v(out) val={vdd/2} td=1160n fall=1
+.meas tran d7 trig v(ckc) val={vdd/2} td=1220n cross=1 targ v(out) val={vdd/2} td=1220n rise=1
+.meas tran d8 trig v(ckc) val={vdd/2} td=1285n cross=1 targ v(out) val={vdd/2} td=1285n fall=1
+.meas tran d9 trig v(ckc) val={vdd/2} td=1345n cross=1 targ v(out) val={vdd/2} td=1345n rise=1
+.meas tran d10 trig v(ckc) val={vdd/2} td=1410n cross=1 targ v(out) val={vdd/2} td=1410n fall=1
+
+* held input just before each decision
+bvd vd 0 v=v(inp)-v(inn)
+.meas tran v1 find v(vd) at=175n
+.meas tran v2 find par('-v(vd)') at=237.5n
+.meas tran v3 find v(vd) at=300n
+.meas tran v4 find par('-v(vd)') at=362.5n
+.meas tran v5 find v(vd) at=425n
+.meas tran v6 find par('-v(vd)') at=1175n
+.meas tran v7 find v(vd) at=1237.5n
+.meas tran v8 find par('-v(vd)') at=1300n
+.meas tran v9 find v(vd) at=1362.5n
+.meas tran v10 find par('-v(vd)') at=1425n
+
+* supply over two periods, ten decisions
+.meas tran iavg avg i(vdda) from=100n to=2100n
+
+.control
+save v(ckc) v(out) v(vd) i(vdda)
+run
+compose times values d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
+compose inputs values v1 v2 v3 v4 v5 v6 v7 v8 v9 v10
+let decide_ns = vecmax(times)*1e9
+let vin_min_mv = vecmin(inputs)*1e3
+let power_uw = -iavg*v(vdda)[0]*1e6
+print decide_ns
+print power_uw
+print vin_min_mv
+.endc
+
+.end

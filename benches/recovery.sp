@@ -1,0 +1,23 @@
+* recovery: 0 to +45 mV step after 5 valid codes, 16 codes after it
+.include benches/harness.sp
+.param vstep=0.045
+.option method=gear reltol=1e-4
+
+vvdda vdda 0 {vdd}
+vinp inp_src 0 pwl(0 0 9.6u 0 9.601u {vstep/2})
+vinn inn_src 0 pwl(0 0 9.6u 0 9.601u {-vstep/2})
+vrstn rstn_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vtest test_src 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(code4) v(code3) v(code2) v(code1) v(code0) v(code_valid) v(xchan.smp)
++ v(inp_src) v(inn_src) v(test)
+tran 62.5n 25.6u
+let smp = v(xchan.smp)
+let vdiff = v(inp_src) - v(inn_src)
+linearize code4 code3 code2 code1 code0 code_valid smp vdiff test
+wrdata codes.dat code4 code3 code2 code1 code0 code_valid smp vdiff test
+.endc
+.end
