@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 IN ?= +20mV
 
-.PHONY: all sequencer typ test unit signoff clean
+.PHONY: all sequencer typ test unit logic-check signoff clean
 
 all: sequencer
 
@@ -21,8 +21,20 @@ $(BUILD)/sequencer_ngspice.so: rtl/sequencer_ngspice.v rtl/sequencer.sv
 typ: sequencer
 	tclsh scripts/typ.tcl $(IN)
 
-unit:
+unit: logic-check
 	tclsh tests/all.tcl
+
+# sequencer against a behavioural loop: period table, masking, test blocks
+logic-check: $(BUILD)/logic/sequencer_tb
+	$(BUILD)/logic/sequencer_tb | tee $(BUILD)/logic/sequencer_tb.log
+	grep -q '^failures = 0$$' $(BUILD)/logic/sequencer_tb.log
+	grep -q '^reset_unknowns = 0$$' $(BUILD)/logic/sequencer_tb.log
+
+$(BUILD)/logic/sequencer_tb: tests/logic/sequencer_tb.sv rtl/sequencer.sv
+	mkdir -p $(BUILD)/logic
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module sequencer_tb \
+	  --Mdir $(BUILD)/logic/obj -o ../sequencer_tb tests/logic/sequencer_tb.sv rtl/sequencer.sv > $(BUILD)/logic/build.log 2>&1 \
+	  || { cat $(BUILD)/logic/build.log; exit 1; }
 
 signoff: sequencer
 	@status=0; for config in $(CONFIGS); do \

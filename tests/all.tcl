@@ -2,12 +2,15 @@
 package require tcltest
 namespace import ::tcltest::*
 configure -testdir [file dirname [file normalize [info script]]] -singleproc 1
+set passed 0
+set failed 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    set ::failed_tests [expr {$::failed_tests + $numTests(Failed)}]
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
 }
-set failed_tests 0
 runAllTests
-if {$failed_tests > 0} {
+puts "tcltest: $passed passed, $failed failed"
+if {$failed > 0 || $passed == 0} {
     exit 1
 }
