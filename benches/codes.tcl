@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # Figures from the loop codes that a channel bench wrote to codes.dat.
-# usage: tclsh benches/codes.tcl function|gain|offset|recovery [folder]
+# usage: tclsh benches/codes.tcl function|gain|offset|recovery|common_mode [folder]
 
 source [file join [file dirname [info script]] .. scripts loopcodes.tcl]
 
 if {[llength $argv] < 1 || [llength $argv] > 2} {
-    puts stderr "usage: codes.tcl function|gain|offset|recovery ?folder?"
+    puts stderr "usage: codes.tcl function|gain|offset|recovery|common_mode ?folder?"
     exit 2
 }
 set bench [lindex $argv 0]
@@ -29,6 +29,7 @@ if {[catch {
         gain     { set figures [loopcodes::gain_figures $records] }
         offset   { set figures [loopcodes::offset_figures $records] }
         recovery { set figures [loopcodes::recovery_figures $records] }
+        common_mode { set figures [loopcodes::common_mode_figures $records [file join $folder drift.dat]] }
         default  { error "unknown bench $bench" }
     }
 } message]} {

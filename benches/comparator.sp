@@ -20,9 +20,9 @@ vbp bp_src 0 pwl(0 0.1 162.5n 0.1 163.5n 0.1031 225n 0.1031 226n 0.1 287.5n 0.1 
 + 1162.5n 0.3091 1163.5n 0.306 1225n 0.306 1226n 0.3091 1287.5n 0.3091 1288.5n 0.306
 + 1350n 0.306 1351n 0.3091 1412.5n 0.3091 1413.5n 0.306)
 vbn bn_src 0 pwl(0 0.1 162.5n 0.1 163.5n 0.0969 225n 0.0969 226n 0.1 287.5n 0.1 288.5n 0.0969
-+ 350n 0.0969 351n 0.1 412.5n 0.1 413.5n 0.0969 900n 0.0969 901n 0.2969
-+ 1162.5n 0.2969 1163.5n 0.3 1225n 0.3 1226n 0.2969 1287.5n 0.2969 1288.5n 0.3
-+ 1350n 0.3 1351n 0.2969 1412.5n 0.2969 1413.5n 0.3)
++ 350n 0.0969 351n 0.1 412.5n 0.1 413.5n 0.0969 900n 0.0969 901n 0.3029
++ 1162.5n 0.3029 1163.5n 0.306 1225n 0.306 1226n 0.3029 1287.5n 0.3029 1288.5n 0.306
++ 1350n 0.306 1351n 0.3029 1412.5n 0.3029 1413.5n 0.306)
 rbp bp_src bp 500
 rbn bn_src bn 500
 xcap_p inp bp cap_cmim w=14u l=14u
@@ -33,6 +33,7 @@ vdc_p dc_p 0 0.3985
 vdc_n dc_n 0 0.4015
 rdc_p dc_p inp 1g
 rdc_n dc_n inn 1g
+bvd vd 0 v=v(inp)-v(inn)
 
 xdut inp inn ckc out vdda 0 comparator
 
@@ -41,39 +42,42 @@ cload out 0 5f
 
 .tran 0.1n 2.1u
 
-* decision times, from the CKC edge to OUT at mid-supply
-.meas tran d1 trig v(ckc) val={vdd/2} td=160n cross=1 targ v(out) val={vdd/2} td=160n rise=1
-.meas tran d2 trig v(ckc) val={vdd/2} td=220n cross=1 targ v(out) val={vdd/2} td=220n fall=1
-.meas tran d3 trig v(ckc) val={vdd/2} td=285n cross=1 targ v(out) val={vdd/2} td=285n rise=1
-.meas tran d4 trig v(ckc) val={vdd/2} td=345n cross=1 targ v(out) val={vdd/2} td=345n fall=1
-.meas tran d5 trig v(ckc) val={vdd/2} td=410n cross=1 targ v(out) val={vdd/2} td=410n rise=1
-.meas tran d6 trig v(ckc) val={vdd/2} td=1160n cross=1 targ v(out) val={vdd/2} td=1160n fall=1
-.meas tran d7 trig v(ckc) val={vdd/2} td=1220n cross=1 targ v(out) val={vdd/2} td=1220n rise=1
-.meas tran d8 trig v(ckc) val={vdd/2} td=1285n cross=1 targ v(out) val={vdd/2} td=1285n fall=1
-.meas tran d9 trig v(ckc) val={vdd/2} td=1345n cross=1 targ v(out) val={vdd/2} td=1345n rise=1
-.meas tran d10 trig v(ckc) val={vdd/2} td=1410n cross=1 targ v(out) val={vdd/2} td=1410n fall=1
-
-* held input just before each decision
-bvd vd 0 v=v(inp)-v(inn)
-.meas tran v1 find v(vd) at=175n
-.meas tran v2 find par('-v(vd)') at=237.5n
-.meas tran v3 find v(vd) at=300n
-.meas tran v4 find par('-v(vd)') at=362.5n
-.meas tran v5 find v(vd) at=425n
-.meas tran v6 find par('-v(vd)') at=1175n
-.meas tran v7 find v(vd) at=1237.5n
-.meas tran v8 find par('-v(vd)') at=1300n
-.meas tran v9 find v(vd) at=1362.5n
-.meas tran v10 find par('-v(vd)') at=1425n
-
-* supply over two periods, ten decisions
-.meas tran iavg avg i(vdda) from=100n to=2100n
 
 .control
-save v(ckc) v(out) v(vd) i(vdda)
+save v(vdda) v(ckc) v(out) v(vd) i(vdda)
 run
+let half = v(vdda)[0]/2
+
+* decision times, from the CKC edge to OUT at mid-supply
+meas tran d1 trig v(ckc) val=$&half td=160n cross=1 targ v(out) val=$&half td=160n rise=1
+meas tran d2 trig v(ckc) val=$&half td=220n cross=1 targ v(out) val=$&half td=220n fall=1
+meas tran d3 trig v(ckc) val=$&half td=285n cross=1 targ v(out) val=$&half td=285n rise=1
+meas tran d4 trig v(ckc) val=$&half td=345n cross=1 targ v(out) val=$&half td=345n fall=1
+meas tran d5 trig v(ckc) val=$&half td=410n cross=1 targ v(out) val=$&half td=410n rise=1
+meas tran d6 trig v(ckc) val=$&half td=1160n cross=1 targ v(out) val=$&half td=1160n fall=1
+meas tran d7 trig v(ckc) val=$&half td=1220n cross=1 targ v(out) val=$&half td=1220n rise=1
+meas tran d8 trig v(ckc) val=$&half td=1285n cross=1 targ v(out) val=$&half td=1285n fall=1
+meas tran d9 trig v(ckc) val=$&half td=1345n cross=1 targ v(out) val=$&half td=1345n rise=1
+meas tran d10 trig v(ckc) val=$&half td=1410n cross=1 targ v(out) val=$&half td=1410n fall=1
+
+* held input just before each decision
+meas tran v1 find v(vd) at=175n
+meas tran v2 find v(vd) at=237.5n
+meas tran v3 find v(vd) at=300n
+meas tran v4 find v(vd) at=362.5n
+meas tran v5 find v(vd) at=425n
+meas tran v6 find v(vd) at=1175n
+meas tran v7 find v(vd) at=1237.5n
+meas tran v8 find v(vd) at=1300n
+meas tran v9 find v(vd) at=1362.5n
+meas tran v10 find v(vd) at=1425n
+
+* supply over two periods, ten decisions
+meas tran iavg avg i(vdda) from=100n to=2100n
+
 compose times values d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
 compose inputs values v1 v2 v3 v4 v5 v6 v7 v8 v9 v10
+let inputs = abs(inputs)
 let decide_ns = vecmax(times)*1e9
 let vin_min_mv = vecmin(inputs)*1e3
 let power_uw = -iavg*v(vdda)[0]*1e6

@@ -1,7 +1,6 @@
 * gain: +40 mV and -40 mV, then test mode with its +8 and -8 code blocks
 .include benches/harness.sp
 .param vin=0.04
-.option method=gear reltol=1e-4
 
 * each level starts just after a sample instant (h = 0 at 4.53 us + n us)
 vvdda vdda 0 {vdd}

@@ -1,7 +1,6 @@
 * recovery: 0 to +45 mV step after 5 valid codes, 16 codes after it
 .include benches/harness.sp
 .param vstep=0.045
-.option method=gear reltol=1e-4
 
 vvdda vdda 0 {vdd}
 vinp inp_src 0 pwl(0 0 9.6u 0 9.601u {vstep/2})

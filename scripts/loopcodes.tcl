@@ -65,12 +65,17 @@ proc loopcodes::periods {columns vdd} {
             foreach bit {code4 code3 code2 code1 code0} {
                 set code [expr {2 * $code + ([lindex [dict get $columns $bit] $index] > $threshold)}]
             }
-            lappend records [dict create \
+            set record [dict create \
                 time  [lindex [dict get $columns time] $index] \
                 code  $code \
                 valid [expr {[lindex [dict get $columns code_valid] $index] > $threshold}] \
                 vdiff [lindex [dict get $columns vdiff] $index] \
+                vsum  0.0 \
                 test  [expr {[lindex [dict get $columns test] $index] > $threshold}]]
+            if {[dict exists $columns vsum]} {
+                dict set record vsum [lindex [dict get $columns vsum] $index]
+            }
+            lappend records $record
         }
         set previous_smp $high
         incr index
@@ -102,7 +107,8 @@ proc loopcodes::segments {records} {
     set key {}
     set since_step 0
     foreach record $records {
-        set record_key [list [dict get $record test] [format %.4f [dict get $record vdiff]]]
+        set record_key [list [dict get $record test] [format %.4f [dict get $record vdiff]] \
+            [format %.4f [dict get $record vsum]]]
         if {$record_key ne $key} {
             if {[llength $current]} {
                 lappend segments [dict create key $key codes $current]
@@ -175,7 +181,7 @@ proc loopcodes::gain_figures {records} {
     set external {}
     set test_blocks {}
     foreach segment [segments $records] {
-        lassign [dict get $segment key] test vdiff
+        lassign [dict get $segment key] test vdiff vsum
         if {$test} {
             lappend test_blocks [require_codes [dict get $segment codes] 16 "test block"]
         } else {
@@ -252,4 +258,45 @@ proc loopcodes::recovery_figures {records} {
         }
     }
     return [dict create final_code $final error_lsb $worst]
+}
+
+# +20 mV at two input common modes: the worst mean code, and the worst
+# LOP/LON common mode (volts, one a line in drift_path) at the end of each
+proc loopcodes::common_mode_figures {records drift_path} {
+    set worst_code 0.0
+    set count 0
+    foreach segment [segments $records] {
+        lassign [dict get $segment key] test vdiff vsum
+        set codes [require_codes [dict get $segment codes] 10 "input common mode [expr {$vsum / 2.0}] V"]
+        set error [expr {abs([mean $codes] - [ideal_code $vdiff])}]
+        if {$error > $worst_code} {
+            set worst_code $error
+        }
+        incr count
+    }
+    if {$count != 2} {
+        error "common mode: $count input levels, 2 needed"
+    }
+
+    if {![file exists $drift_path]} {
+        error "no common-mode file $drift_path"
+    }
+    set channel [open $drift_path r]
+    set values [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $values] != 2} {
+        error "common-mode file $drift_path has [llength $values] values, 2 needed"
+    }
+    set worst_drift 0.0
+    foreach value $values {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} [string trim $value]]} {
+            error "common-mode file $drift_path: '$value' is no number"
+        }
+        if {abs($value) > $worst_drift} {
+            set worst_drift [expr {abs($value)}]
+        }
+    }
+    return [dict create \
+        cm_code_error_lsb $worst_code \
+        cm_drift_mv [expr {$worst_drift * 1000.0}]]
 }

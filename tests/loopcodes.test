@@ -8,16 +8,19 @@ set cases [file join [file dirname [info script]] cases]
 # a sample table: per period three rows with SMP high, then the sample row
 proc write_table {path periods {vdd 1.2}} {
     set channel [open $path w]
-    puts $channel "time v(code4) v(code3) v(code2) v(code1) v(code0) v(code_valid) smp vdiff test"
+    puts $channel "time v(code4) v(code3) v(code2) v(code1) v(code0) v(code_valid) smp vdiff vsum test"
     set time 0.0
     foreach period $periods {
-        lassign $period code valid vdiff test
+        lassign $period code valid vdiff test vsum
+        if {$vsum eq ""} {
+            set vsum 0.0
+        }
         set bits {}
         for {set bit 4} {$bit >= 0} {incr bit -1} {
             lappend bits [expr {(($code >> $bit) & 1) * $vdd}]
         }
         foreach smp [list $vdd $vdd $vdd 0.0] {
-            puts $channel [join [list $time {*}$bits [expr {$valid * $vdd}] $smp $vdiff [expr {$test * $vdd}]]]
+            puts $channel [join [list $time {*}$bits [expr {$valid * $vdd}] $smp $vdiff $vsum [expr {$test * $vdd}]]]
             set time [expr {$time + 62.5e-9}]
         }
     }
@@ -31,10 +34,10 @@ proc records_of {periods} {
 }
 
 # n periods of the given codes, cycled, with valid and input set
-proc run_of {count codes valid vdiff {test 0}} {
+proc run_of {count codes valid vdiff {test 0} {vsum 0.0}} {
     set periods {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend periods [list [lindex $codes [expr {$index % [llength $codes]}]] $valid $vdiff $test]
+        lappend periods [list [lindex $codes [expr {$index % [llength $codes]}]] $valid $vdiff $test $vsum]
     }
     return $periods
 }
@@ -122,6 +125,39 @@ test recovery-2 {a slow third sample counts} -body {
         {{20 1 0.045 0} {24 1 0.045 0} {27 1 0.045 0}} [run_of 13 {29} 1 0.045]]
     dict get [loopcodes::recovery_figures [records_of $periods]] error_lsb
 } -result 2.0
+
+proc write_drift {values} {
+    set path [makeFile {} drift.dat]
+    set channel [open $path w]
+    puts $channel [join $values \n]
+    close $channel
+    return $path
+}
+
+# +20 mV at +20 mV common mode, then at -20 mV
+proc common_mode_periods {high low} {
+    concat [run_of 3 {15} 0 0.02 0 0.04] [run_of 10 $high 1 0.02 0 0.04] \
+        [run_of 3 {21} 1 0.02 0 -0.04] [run_of 10 $low 1 0.02 0 -0.04]
+}
+
+test common-mode-1 {the worst segment and the worst drift, in either order} -body {
+    set first [loopcodes::common_mode_figures [records_of [common_mode_periods {21 22} {22 23}]] [write_drift {0.002 -0.05}]]
+    set second [loopcodes::common_mode_figures [records_of [common_mode_periods {22 23} {21 22}]] [write_drift {-0.05 0.002}]]
+    list [dict get $first cm_code_error_lsb] [dict get $first cm_drift_mv] \
+        [dict get $second cm_code_error_lsb] [dict get $second cm_drift_mv]
+} -result {1.0 50.0 1.0 50.0}
+
+test common-mode-2 {one common mode alone fails} -body {
+    loopcodes::common_mode_figures [records_of [lrange [common_mode_periods {21 22} {21 22}] 0 12]] [write_drift {0.0 0.0}]
+} -returnCodes error -match glob -result {*2 needed*}
+
+test common-mode-3 {a garbled drift file fails} -body {
+    loopcodes::common_mode_figures [records_of [common_mode_periods {21 22} {21 22}]] [write_drift {0.001 oops}]
+} -returnCodes error -match glob -result {*no number*}
+
+test common-mode-4 {a missing drift file fails} -body {
+    loopcodes::common_mode_figures [records_of [common_mode_periods {21 22} {21 22}]] [file join $cases no_such_drift.dat]
+} -returnCodes error -match glob -result {no common-mode file*}
 
 test garbled-1 {a missing file fails} -body {
     loopcodes::read_table [file join $cases no_such_file.dat]

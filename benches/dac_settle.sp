@@ -1,0 +1,101 @@
+* bottom-plate settling and reference current of dac_driver on the input_array
+
+* supplies and reference
+VDD VDDA 0 {vdd}
+VREFS VREFS 0 {vref}
+RREF VREFS VREF 500
+
+* inputs parked, ISO held on
+RINP INP 0 10k
+RINN INN 0 10k
+CINP INP 0 1p
+CINN INN 0 1p
+VISO ISOS 0 {vdd}
+RISO ISOS ISO 1k
+RCHA CHA 0 1k
+RCHB CHB 0 1k
+
+* Gm gate stand-in
+CXP XP 0 100f
+CXN XN 0 100f
+VXDC XDC 0 0.35
+RXP XP XDC 1T
+RXN XN XDC 1T
+
+XARRAY INP INN XP XN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN CHA CHB ISO
++ VDDA 0 input_array
+XDRIVER DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN BP4 BP3 BP2 BP1 BP0 BN4 BN3
++ BN2 BN1 BN0 TBP TBN VREF VDDA 0 dac_driver
+
+* DAC bits, 1 ns edges through 1 kOhm
+* Code 0 in both windows with the test capacitors toggling as in test mode
+* moves the most charge: every plate changes at least once a period and ten
+* change together at the A to B edge.
+VDP4 DP4S 0 pwl(0n {vdd} 687.5n {vdd} 688.5n 0 1000n 0 1001n {vdd} 1687.5n {vdd} 1688.5n 0 2000n 0 2001n {vdd})
+RDP4 DP4S DP4 1k
+VDP3 DP3S 0 pwl(0n 0 375n 0 376n {vdd} 687.5n {vdd} 688.5n 0 1375n 0 1376n {vdd} 1687.5n {vdd} 1688.5n 0)
+RDP3 DP3S DP3 1k
+VDP2 DP2S 0 pwl(0n 0 375n 0 376n {vdd} 687.5n {vdd} 688.5n 0 1375n 0 1376n {vdd} 1687.5n {vdd} 1688.5n 0)
+RDP2 DP2S DP2 1k
+VDP1 DP1S 0 pwl(0n 0 375n 0 376n {vdd} 687.5n {vdd} 688.5n 0 1375n 0 1376n {vdd} 1687.5n {vdd} 1688.5n 0)
+RDP1 DP1S DP1 1k
+VDP0 DP0S 0 pwl(0n 0 375n 0 376n {vdd} 687.5n {vdd} 688.5n 0 1375n 0 1376n {vdd} 1687.5n {vdd} 1688.5n 0)
+RDP0 DP0S DP0 1k
+VDN4 DN4S 0 pwl(0n 0 687.5n 0 688.5n {vdd} 1000n {vdd} 1001n 0 1687.5n 0 1688.5n {vdd} 2000n {vdd} 2001n 0)
+RDN4 DN4S DN4 1k
+VDN3 DN3S 0 pwl(0n {vdd} 375n {vdd} 376n 0 687.5n 0 688.5n {vdd} 1375n {vdd} 1376n 0 1687.5n 0 1688.5n {vdd})
+RDN3 DN3S DN3 1k
+VDN2 DN2S 0 pwl(0n {vdd} 375n {vdd} 376n 0 687.5n 0 688.5n {vdd} 1375n {vdd} 1376n 0 1687.5n 0 1688.5n {vdd})
+RDN2 DN2S DN2 1k
+VDN1 DN1S 0 pwl(0n {vdd} 375n {vdd} 376n 0 687.5n 0 688.5n {vdd} 1375n {vdd} 1376n 0 1687.5n 0 1688.5n {vdd})
+RDN1 DN1S DN1 1k
+VDN0 DN0S 0 pwl(0n {vdd} 375n {vdd} 376n 0 687.5n 0 688.5n {vdd} 1375n {vdd} 1376n 0 1687.5n 0 1688.5n {vdd})
+RDN0 DN0S DN0 1k
+VTP TPS 0 pwl(0n 0 375n 0 376n {vdd} 687.5n {vdd} 688.5n 0 1375n 0 1376n {vdd} 1687.5n {vdd} 1688.5n 0)
+RTP TPS TP 1k
+VTN TNS 0 pwl(0n 0 687.5n 0 688.5n {vdd} 1000n {vdd} 1001n 0 1687.5n 0 1688.5n {vdd} 2000n {vdd} 2001n 0)
+RTN TNS TN 1k
+
+.option method=gear reltol=1e-4
+.save v(VREF) i(VREFS) v(BP4) v(BP3) v(BP2) v(BP1) v(BP0) v(BN4) v(BN3) v(BN2)
++ v(BN1) v(BN0) v(TBP) v(TBN)
+.tran 0.2n 2u
+
+.control
+run
+meas tran vrefm find v(VREF) at=1.3u
+meas tran iref avg i(VREFS) from=0.99u to=1.99u
+let iref_na = abs(iref) * 1e9
+
+* worst plate error after each edge of the second period
+let edges = vector(3)
+let ends = vector(3)
+let edges[0] = 1.0005u
+let edges[1] = 1.3755u
+let edges[2] = 1.688u
+let ends[0] = 1.37u
+let ends[1] = 1.686u
+let ends[2] = 1.99u
+let settle = vector(3)
+let k = 0
+while k < 3
+  let tend = ends[k]
+  let worst = 0 * v(BP4)
+  foreach plate BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN
+    meas tran final find v($plate) at=$&tend
+    let err = abs(v($plate) - final)
+    let worst = 0.5 * (worst + err + abs(worst - err))
+  end
+  let band = 1e-3 * vrefm
+  let tedge = edges[k]
+  meas tran tsettle when worst=$&band cross=last from=$&tedge to=$&tend
+  let settle[k] = tsettle - tedge
+  let k = k + 1
+end
+let settle_ns = vecmax(settle) * 1e9
+
+echo "settle_ns = $&settle_ns"
+echo "iref_na = $&iref_na"
+.endc
+
+.end

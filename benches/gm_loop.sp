@@ -1,0 +1,117 @@
+gm, loop filter and bias in the loop period, with one LSB injected at X
+
+* reset ends four periods after the supply ramp, as in the sequencer
+.param h=62.5n tper=1u trel=5u tb='trel-tper' tramp=1u
+.param ibref=ibias
+.param ncac=60 ndac=31 nct=16
+
+* supplies ramp from 0 V so the bias start-up is seen too
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vsgm vdda vdd_gm 0
+vsbias vdda vdd_bias 0
+vslf vdda vdd_lf 0
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 1k
+vvref vref_src 0 {vref}
+rvref vref_src vref 500
+bib vdda ibias i='ibref*(temper+273.15)/300.15*min(1, max(0, time/tramp))'
+
+* sequencer stand-in: period pulses from h = 0 of the period before release
+vpaz paz 0 pulse(0 1 '{tb+1*h-0.5n}' 1n 1n '{4*h-1n}' {tper})
+vpsmp psmp 0 pulse(0 1 '{tb+7*h-0.5n}' 1n 1n '{9*h-1n}' {tper})
+vpoca poca 0 pulse(0 1 '{tb+7*h-0.5n}' 1n 1n '{4*h-1n}' {tper})
+vpocb pocb 0 pulse(0 1 '{tb+12*h-0.5n}' 1n 1n '{4*h-1n}' {tper})
+vpa pa 0 pulse(0 1 '{tb+6*h-0.5n}' 1n 1n '{5*h-1n}' {tper})
+vpb pb 0 pulse(0 1 '{tb+11*h-0.5n}' 1n 1n '{5*h-1n}' {tper})
+vprst prst 0 pwl(0 1 '{trel-0.5n}' 1 '{trel+0.5n}' 0)
+
+* reset holds AZ and SMP high and the windows off; levels follow VDDA
+baz az_d 0 v='v(vdda)*max(v(prst), (time < trel+5*h-1n) ? 1 : v(paz))'
+bsmp smp_d 0 v='v(vdda)*max(v(prst), v(psmp))'
+boca oca_d 0 v='v(vdda)*(1-v(prst))*v(poca)'
+bocb ocb_d 0 v='v(vdda)*(1-v(prst))*v(pocb)'
+brst rst_d 0 v='v(vdda)*v(prst)'
+bsmpb smpb_d 0 v='v(vdda)*(1-max(v(prst), v(psmp)))'
+raz az_d az 1k
+rsmp smp_d smp 1k
+roca oca_d oca 1k
+rocb ocb_d ocb 1k
+rrst rst_d rst 1k
+rsmpb smpb_d smpb 1k
+
+* error amplitude per period: 0, 0, 1 LSB, 1 LSB, 3 LSB x 3, then 0 x 3
+vamp amp 0 pwl(0 0 '{trel+2*tper}' 0 '{trel+2*tper+1n}' 0.1 '{trel+4*tper}' 0.1
++ '{trel+4*tper+1n}' 0.3 '{trel+7*tper}' 0.3 '{trel+7*tper+1n}' 0)
+bep ep_d 0 v='v(vref) + v(amp)*(v(pa) - v(pb))'
+ben en_d 0 v='v(vref) - v(amp)*(v(pa) - v(pb))'
+rep ep_d ep 500
+ren en_d en 500
+
+* X network: CAC, DAC and CT units with bottom plates static, plus the stepped unit
+.param wu=3.5u
+xcxp xp 0 cap_cmim w='wu*(ncac+ndac+nct-sqrt((ncac+ndac+nct)**2-(ncac+ndac+nct)))' l='wu*(ncac+ndac+nct+sqrt((ncac+ndac+nct)**2-(ncac+ndac+nct)))'
+xcxn xn 0 cap_cmim w='wu*(ncac+ndac+nct-sqrt((ncac+ndac+nct)**2-(ncac+ndac+nct)))' l='wu*(ncac+ndac+nct+sqrt((ncac+ndac+nct)**2-(ncac+ndac+nct)))'
+xcep xp ep cap_cmim w=3.5u l=3.5u
+xcen xn en cap_cmim w=3.5u l=3.5u
+
+* SAR load: 16 units a side behind an SMP transmission gate, bottom plates at VREF
+xtgpn lop smp topp 0 sg13_lv_nmos w=0.5u l=0.13u
+xtgpp lop smpb topp vdda sg13_lv_pmos w=0.5u l=0.13u
+xtgnn lon smp topn 0 sg13_lv_nmos w=0.5u l=0.13u
+xtgnp lon smpb topn vdda sg13_lv_pmos w=0.5u l=0.13u
+xsarp topp vref cap_cmim w='wu*(16-sqrt(240))' l='wu*(16+sqrt(240))'
+xsarn topn vref cap_cmim w='wu*(16-sqrt(240))' l='wu*(16+sqrt(240))'
+
+xbias ibias vtrep vbp vcp vcn vdmp vdd_bias 0 bias
+xgm xp xn lop lon spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdd_gm 0 gm
+xlf spp spn snp snn lop lon rst vcp vcn vcm vdd_lf 0 loop_filter
+
+bcm cm 0 v='(v(lop) + v(lon))/2 - v(vcm)'
+bpsup psup 0 v='v(vdda)*(i(vsgm) + i(vsbias))'
+
+.save v(lop) v(lon) v(vtrep) v(cm) v(psup)
+
+.control
+set noaskquit
+tran 0.5n 15.1u
+
+let dd = v(lop) - v(lon)
+
+* differential at the start of each period, just after SMP falls
+meas tran d0 find dd at=5.03u
+meas tran d1 find dd at=6.03u
+meas tran d2 find dd at=7.03u
+meas tran d3 find dd at=8.03u
+meas tran d4 find dd at=9.03u
+meas tran d7 find dd at=12.03u
+meas tran d8 find dd at=13.03u
+meas tran d10 find dd at=15.03u
+meas tran d8w find dd at=13.4375u
+
+meas tran cmmax max v(cm) from=5.4375u to=5.6875u
+meas tran cmmin min v(cm) from=5.4375u to=5.6875u
+meas tran pavg avg v(psup) from=13u to=14u
+meas tran vtrep_ramp find v(vtrep) at=4.5u
+meas tran vtrep_end find v(vtrep) at=14.9u
+
+let lsb = 0.1/16
+let base = d2 - d1
+let k = ((d4 - d2)/2 - base)/lsb
+let loss = (d7 - d10 + 3*base)/3
+let droop_pct = 100*loss/((d7 + d10)/2)
+let loss_hold = d8 - d8w
+let droop_hold_pct = 100*loss_hold/d8
+let lop_cm_mv = 1000*max(abs(cmmax), abs(cmmin))
+let power_uw = pavg*1e6
+let offset_lsb = base/lsb
+let bias_start_mv = 1000*abs(vtrep_ramp - vtrep_end)
+print d0 d1 d2 d3 d4 d7 d8 d10 d8w
+echo "k = $&k"
+echo "droop_pct = $&droop_pct"
+echo "droop_hold_pct = $&droop_hold_pct"
+echo "lop_cm_mv = $&lop_cm_mv"
+echo "power_uw = $&power_uw"
+echo "drift_lsb = $&offset_lsb"
+echo "bias_start_mv = $&bias_start_mv"
+.endc
+.end

@@ -1,0 +1,102 @@
+gm headroom and output resistance in the window-A connection
+
+.param ibref=ibias
+vdda vdda 0 {vdd}
+vvcm vcm 0 {vcm}
+vsrc vsrc 0 {vdd}
+* PTAT bench current, 100 nA at 27 C
+bib vsrc ibias i='ibref*(temper+273.15)/300.15'
+but ut 0 v='8.617333e-5*(temper+273.15)'
+
+* controls: start in the AZ connection
+vaz az 0 {vdd}
+voca oca 0 0
+vocb ocb 0 0
+vsmp smp 0 0
+vrst rst 0 0
+
+xbias ibias vtrep vbp vcp vcn vdmp vdda 0 bias
+xgm xp xn lop lon spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdda 0 gm
+xlf spp spn snp snn lop lon rst vcp vcn vcm vdda 0 loop_filter
+
+* X and the PMOS gates are only capacitive in the windows, so they are
+* held at their AZ values here, and the CMFB node at the replica level
+vxp xph 0 0.1
+vxn xnh 0 0.1
+rxp xp xph 1e6
+rxn xn xnh 1e6
+rgp xgm.gpp vbp 1e6
+rgn xgm.gpn vbp 1e6
+rvc xgm.vctl vtrep 1e6
+
+vlop lop 0 {vcm}
+vlon lon 0 {vcm}
+
+.control
+set noaskquit
+
+* AZ connection: X settles where the NMOS carries the PMOS current
+alter rxp = 1e12
+alter rxn = 1e12
+op
+set vddv = $&v(vdda)
+set vcmv = $&v(vcm)
+alter vxp dc = $&v(xp)
+alter vxn dc = $&v(xn)
+alter rxp = 1e6
+alter rxn = 1e6
+
+* window A with LOP/LON at VCM - 0.1, VCM and VCM + 0.1
+alter vaz dc = 0
+alter voca dc = $vddv
+alter vsmp dc = $vddv
+set worst = 1
+foreach lvl -0.1 0 0.1
+  let lv = $vcmv + $lvl
+  alter vlop dc = $&lv
+  alter vlon dc = $&lv
+  op
+  let u4 = 4*v(ut)
+  let m1 = v(vdda) - v(xgm.tail) - u4
+  let m2 = v(xgm.tail) - v(xgm.dpp) - u4
+  let m3 = v(xgm.tail) - v(xgm.dpn) - u4
+  let m4 = v(spp) - v(lop) - u4
+  let m5 = v(spn) - v(lon) - u4
+  let m6 = v(lop) - v(snp) - u4
+  let m7 = v(lon) - v(snn) - u4
+  let m8 = v(xgm.dnp) - u4
+  let m9 = v(xgm.dnn) - u4
+  let w = m1
+  let w = (m2 lt w)*m2 + (m2 ge w)*w
+  let w = (m3 lt w)*m3 + (m3 ge w)*w
+  let w = (m4 lt w)*m4 + (m4 ge w)*w
+  let w = (m5 lt w)*m5 + (m5 ge w)*w
+  let w = (m6 lt w)*m6 + (m6 ge w)*w
+  let w = (m7 lt w)*m7 + (m7 ge w)*w
+  let w = (m8 lt w)*m8 + (m8 ge w)*w
+  let w = (m9 lt w)*m9 + (m9 ge w)*w
+  if w lt $worst
+    set worst = $&w
+  end
+end
+
+* output resistance at LOP, VCM
+let lv = $vcmv
+alter vlop dc = $&lv
+alter vlon dc = $&lv
+tf i(vlop) vlop
+let rout_mohm = 1e-6/abs(transfer_function)
+let vds_margin_mv = $worst*1000
+echo "vds_margin_mv = $&vds_margin_mv"
+echo "rout_mohm = $&rout_mohm"
+
+* transconductance of one side at 1 MHz, X_P driven alone
+alter vxp ac = 1
+alter rxp = 1
+alter rgp = 1e9
+alter rgn = 1e9
+ac lin 1 1meg 1meg
+let gm_side_us = abs(i(vlon))*1e6
+echo "gm_side_us = $&gm_side_us"
+.endc
+.end

@@ -1,0 +1,112 @@
+sar: conversions of known inputs with the comparator on the array
+
+.option method=gear reltol=1e-4
+
+vdda vdda 0 {vdd}
+vref_src vref_src 0 {vref}
+rref vref_src vref 500
+
+* integrator outputs
+* One input per period, centred between decision levels for a top-plate attenuation of 2 %:
+* differential -70.4, -3, +3, +39.8 and +88.8 mV at common modes
+* from 0.40 to 0.60 V. The sources step at h = 8, after the reconnection of the period before.
+vlop lop_src 0 pwl(0 0.46480
++ 1000n 0.46480 1001n 0.39850 2000n 0.39850 2001n 0.60150 3000n 0.60150 3001n 0.46990 4000n 0.46990 4001n 0.59440)
+vlon lon_src 0 pwl(0 0.53520
++ 1000n 0.53520 1001n 0.40150 2000n 0.40150 2001n 0.59850 3000n 0.59850 3001n 0.43010 4000n 0.43010 4001n 0.50560)
+rlop lop_src lop 20k
+rlon lon_src lon 20k
+cint_p lop 0 2.5p
+cint_n lon 0 2.5p
+
+* charge meters into the array
+vmeter_p lop lop_array 0
+vmeter_n lon lon_array 0
+
+* sequencer stand-in
+* Periods start at 500 ns with SMP falling (h = 0), h steps are 62.5 ns. The SB pattern is the
+* one that the correct decisions imply (00100 01111 10000 10110 11110), so each decision is checked on its own.
+vsmp smp 0 pwl(0 {vdd}
++ 500n {vdd} 501n 0 937.5n 0 938.5n {vdd} 1500n {vdd} 1501n 0 1937.5n 0 1938.5n {vdd}
++ 2500n {vdd} 2501n 0 2937.5n 0 2938.5n {vdd} 3500n {vdd} 3501n 0 3937.5n 0 3938.5n {vdd}
++ 4500n {vdd} 4501n 0 4937.5n 0 4938.5n {vdd})
+vck ck_src 0 pwl(0 0
++ 562.5n 0 563.5n {vdd} 625n {vdd} 626n 0 687.5n 0 688.5n {vdd} 750n {vdd} 751n 0
++ 812.5n 0 813.5n {vdd} 1562.5n {vdd} 1563.5n 0 1625n 0 1626n {vdd} 1687.5n {vdd} 1688.5n 0
++ 1750n 0 1751n {vdd} 1812.5n {vdd} 1813.5n 0 2562.5n 0 2563.5n {vdd} 2625n {vdd} 2626n 0
++ 2687.5n 0 2688.5n {vdd} 2750n {vdd} 2751n 0 2812.5n 0 2813.5n {vdd} 3562.5n {vdd} 3563.5n 0
++ 3625n 0 3626n {vdd} 3687.5n {vdd} 3688.5n 0 3750n 0 3751n {vdd} 3812.5n {vdd} 3813.5n 0
++ 4562.5n 0 4563.5n {vdd} 4625n {vdd} 4626n 0 4687.5n 0 4688.5n {vdd} 4750n {vdd} 4751n 0
++ 4812.5n 0 4813.5n {vdd})
+rck ck_src ckc 1k
+vsbp3 sbp3 0 pwl(0 {vdd}
++ 2625n {vdd} 2626n 0 2875n 0 2876n {vdd} 3625n {vdd} 3626n 0 3875n 0 3876n {vdd}
++ 4625n {vdd} 4626n 0 4875n 0 4876n {vdd})
+vsbp2 sbp2 0 pwl(0 {vdd}
++ 1687.5n {vdd} 1688.5n 0 1875n 0 1876n {vdd} 4687.5n {vdd} 4688.5n 0 4875n 0 4876n {vdd})
+vsbp1 sbp1 0 pwl(0 {vdd}
++ 750n {vdd} 751n 0 875n 0 876n {vdd} 1750n {vdd} 1751n 0 1875n 0 1876n {vdd}
++ 3750n {vdd} 3751n 0 3875n 0 3876n {vdd} 4750n {vdd} 4751n 0 4875n 0 4876n {vdd})
+vsbp0 sbp0 0 pwl(0 {vdd}
++ 1812.5n {vdd} 1813.5n 0 1875n 0 1876n {vdd} 3812.5n {vdd} 3813.5n 0 3875n 0 3876n {vdd}
++ 4812.5n {vdd} 4813.5n 0 4875n 0 4876n {vdd})
+vsbn3 sbn3 0 pwl(0 {vdd}
++ 625n {vdd} 626n 0 875n 0 876n {vdd} 1625n {vdd} 1626n 0 1875n 0 1876n {vdd})
+vsbn2 sbn2 0 pwl(0 {vdd}
++ 687.5n {vdd} 688.5n 0 875n 0 876n {vdd} 2687.5n {vdd} 2688.5n 0 2875n 0 2876n {vdd}
++ 3687.5n {vdd} 3688.5n 0 3875n 0 3876n {vdd})
+vsbn1 sbn1 0 pwl(0 {vdd}
++ 2750n {vdd} 2751n 0 2875n 0 2876n {vdd})
+vsbn0 sbn0 0 pwl(0 {vdd}
++ 812.5n {vdd} 813.5n 0 875n 0 876n {vdd} 2812.5n {vdd} 2813.5n 0 2875n 0 2876n {vdd})
+
+xarray lop_array lon_array topp topn smp sbp3 sbp2 sbp1 sbp0 sbn3 sbn2 sbn1 sbn0 vref vdda 0 sar_array
+xcomp topp topn ckc comp vdda 0 comparator
+cload comp 0 5f
+bvd vd 0 v=v(topp)-v(topn)
+
+.tran 0.1n 5.5u
+
+.control
+save v(vdda) v(comp) v(vd) i(vmeter_p) i(vmeter_n)
+run
+let half = v(vdda)[0]/2
+
+* decisions, read 45 ns after their CKC edge
+compose expect values 0 0 1 0 0 0 1 1 1 1 1 0 0 0 0 1 0 1 1 0 1 1 1 1 0
+compose checks values 607.5e-9 670e-9 732.5e-9 795e-9 857.5e-9 1607.5e-9 1670e-9 1732.5e-9 1795e-9 1857.5e-9 2607.5e-9 2670e-9 2732.5e-9 2795e-9 2857.5e-9 3607.5e-9 3670e-9 3732.5e-9 3795e-9 3857.5e-9 4607.5e-9 4670e-9 4732.5e-9 4795e-9 4857.5e-9
+let seen = expect*0
+let k = 0
+while k < length(checks)
+  let at = checks[k]
+  meas tran level find v(comp) at=$&at
+  let seen[k] = level gt half
+  let k = k + 1
+end
+let bit_errors = mean(abs(seen - expect))*length(expect)
+
+* differential charge returned on reconnection
+compose reconnect values 937.5e-9 1937.5e-9 2937.5e-9 3937.5e-9 4937.5e-9
+let charge = reconnect*0
+let k = 0
+while k < length(reconnect)
+  let from = reconnect[k] - 2e-9
+  let to = reconnect[k] + 50e-9
+  meas tran qp integ i(vmeter_p) from=$&from to=$&to
+  meas tran qn integ i(vmeter_n) from=$&from to=$&to
+  let charge[k] = abs(qp - qn)
+  let k = k + 1
+end
+let kickback_fc = vecmax(charge)*1e15
+
+* LSB at the top plates, from the restore at h = 6 of the first period (11 units switched)
+meas tran vd_before find v(vd) at=872.5n
+meas tran vd_after find v(vd) at=895n
+let lsb_mv = abs(vd_before - vd_after)/11*1e3
+
+print bit_errors
+print kickback_fc
+print lsb_mv
+.endc
+
+.end

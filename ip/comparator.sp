@@ -1,0 +1,69 @@
+* StrongARM comparator with SR latch, fired by a delayed pulse on each CKC edge
+.subckt comparator INP INN CKC OUT VDDA AVSS
+
+* clock input buffer
+xck_n1 ck_b CKC AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, light load on CKC
+xck_p1 ck_b CKC VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum
+xck_n2 ck ck_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the delay and the mux
+xck_p2 ck ck_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
+
+* delay
+* A starved inverter ramps the delay capacitor, and the stage behind it is long so that the
+* slow ramp draws little crossover current. The starvers sit at the rails and never switch.
+xdl_sp dl_sp AVSS VDDA VDDA sg13_lv_pmos w=0.15u l=8u $ starver, sets the rising delay
+xdl_p dl_b ck dl_sp VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
+xdl_n dl_b ck dl_sn AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
+xdl_sn dl_sn VDDA AVSS AVSS sg13_lv_nmos w=0.15u l=30u $ starver, sets the falling delay
+xdl_c dl_b AVSS cap_cmim w=3.5u l=3.5u $ one array unit, linear delay capacitance
+xdr_n dl dl_b AVSS AVSS sg13_lv_nmos w=0.15u l=1u $ long, limits crossover on the slow ramp
+xdr_p dl dl_b VDDA VDDA sg13_lv_pmos w=0.15u l=1u $ long, limits crossover on the slow ramp
+xdi_n dl_n dl AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, mux select
+xdi_p dl_n dl VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum, mux select
+
+* edge detector
+* pulse = ck xor dl, high from each CKC edge until the delayed copy catches up
+xmx1_n ck_b dl pulse AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum transmission gate
+xmx1_p ck_b dl_n pulse VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum transmission gate
+xmx2_n ck dl_n pulse AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum transmission gate
+xmx2_p ck dl pulse VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum transmission gate
+xev_n eval pulse AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ drives the tail and four reset gates
+xev_p eval pulse VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ drives the tail and four reset gates
+
+* StrongARM
+* It evaluates while eval is high and stays latched with no static current until the next edge.
+xtail tail eval AVSS AVSS sg13_lv_nmos w=0.15u l=0.5u $ weak tail stretches the integration, so the pair stays near weak inversion
+xin_p dp INP tail AVSS sg13_lv_nmos w=0.3u l=0.3u $ NMOS pair, L = 0.3u has a lower threshold than minimum, small area keeps the kickback low
+xin_n dn INN tail AVSS sg13_lv_nmos w=0.3u l=0.3u $ matched to xin_p
+xlat_np op on dp AVSS sg13_lv_nmos w=0.3u l=0.13u $ regeneration
+xlat_nn on op dn AVSS sg13_lv_nmos w=0.3u l=0.13u $ regeneration
+xlat_pp op on VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ regeneration
+xlat_pn on op VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ regeneration
+xrst_op op eval VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum, a whole delay to precharge
+xrst_on on eval VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum
+xrst_dp dp eval VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum
+xrst_dn dn eval VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum
+
+* output inverters
+* The SR latch is driven through inverters, because the NAND inputs of a latch load op and on
+* by its state, which gave a hysteresis of several mV.
+xop_n opb op AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, equal load on op and on
+xop_p opb op VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum
+xon_n onb on AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, equal load on op and on
+xon_p onb on VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum
+
+* SR latch
+* opb rises when INP wins, which clears qb
+xq_n1 q onb AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum NOR
+xq_n2 q qb AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum NOR
+xq_p1 q onb q_s VDDA sg13_lv_pmos w=0.3u l=0.13u $ series pair, twice the width
+xq_p2 q_s qb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ series pair, twice the width
+xqb_n1 qb opb AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum NOR
+xqb_n2 qb q AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum NOR
+xqb_p1 qb opb qb_s VDDA sg13_lv_pmos w=0.3u l=0.13u $ series pair, twice the width
+xqb_p2 qb_s q VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ series pair, twice the width
+
+* output
+xout_n OUT qb AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, 5 fF load
+xout_p OUT qb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
+
+.ends comparator

@@ -1,0 +1,28 @@
+* loop_filter: cascoded current-input integrator
+
+.subckt loop_filter SPP SPN SNP SNN LOP LON RST VCP VCN VCM VDDA AVSS
+
+* reset buffers
+xir1n rstb RST AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xir1p rstb RST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+xir2n rst rstb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xir2p rst rstb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+
+* cascodes
+xmcpp LOP VCP SPP SPP sg13_lv_pmos w=20u l=1u $ as the Gm PMOS, so VCP tracks its VSG
+xmcnp LOP VCN SNP AVSS sg13_lv_nmos w=20u l=8u $ long L for the 100 MOhm output resistance
+xmcpn LON VCP SPN SPN sg13_lv_pmos w=20u l=1u $ as xmcpp
+xmcnn LON VCN SNN AVSS sg13_lv_nmos w=20u l=8u $ as xmcnp
+
+* integration capacitors
+* About 1.9 pF, 2.45 pF at LOP with the SAR and CMFB loads, which sets k near 1.
+xcip LOP AVSS cap_cmim w=35.5u l=35.5u
+xcin LON AVSS cap_cmim w=35.5u l=35.5u
+
+* reset to VCM
+xsrpn LOP rst VCM AVSS sg13_lv_nmos w=0.3u l=0.5u $ long L keeps the off leakage low at ff_hot
+xsrpp LOP rstb VCM VDDA sg13_lv_pmos w=0.3u l=0.5u $ as xsrpn
+xsrnn LON rst VCM AVSS sg13_lv_nmos w=0.3u l=0.5u $ as xsrpn
+xsrnp LON rstb VCM VDDA sg13_lv_pmos w=0.3u l=0.5u $ as xsrpn
+
+.ends loop_filter

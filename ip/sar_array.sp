@@ -1,0 +1,119 @@
+* 5-bit top-plate-sampled SAR array, one 16-unit array per side
+.subckt sar_array LOP LON TOPP TOPN SMP SBP3 SBP2 SBP1 SBP0 SBN3 SBN2 SBN1 SBN0 VREF VDDA AVSS
+
+* sample switch drive
+xsmp_n1 smp_b SMP AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, light load on SMP
+xsmp_p1 smp_b SMP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS, drives two PMOS gates
+xsmp_n2 smp_t smp_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ drives two NMOS gates in about 0.2 ns
+xsmp_p2 smp_t smp_b VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
+
+* sample switches
+* The top plates sit between 0.35 and 0.65 V, where neither device alone conducts well at ss_cold,
+* so each switch is a transmission gate. Both halves use L = 0.3u, which has a lower threshold than
+* minimum length and leaks less at ff_hot while the top plates hold.
+xswp_n LOP smp_t TOPP AVSS sg13_lv_nmos w=0.5u l=0.3u $ a few kOhm, tracks LOP within 2 ns
+xswp_p LOP smp_b TOPP VDDA sg13_lv_pmos w=1u l=0.3u $ twice the NMOS for the upper inputs
+xswn_n LON smp_t TOPN AVSS sg13_lv_nmos w=0.5u l=0.3u $ a few kOhm, tracks LOP within 2 ns
+xswn_p LON smp_b TOPN VDDA sg13_lv_pmos w=1u l=0.3u $ twice the NMOS for the upper inputs
+
+* top-plate routing over the 16 units
+xwire_p TOPP AVSS cparasitic c=4f
+xwire_n TOPN AVSS cparasitic c=4f
+
+* bottom-plate drivers
+* VREF is only 0.1 V above AVSS, so both bottom-plate switches are NMOS. One size serves every bit
+* because even the 8-unit plate settles in under 1 ns through VREF's 500 Ohm.
+xbp3_n1 bp3_b SBP3 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbp3_p1 bp3_b SBP3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbp3_n2 bp3_t bp3_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbp3_p2 bp3_t bp3_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbp3_ref VREF bp3_t bp3 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+xbp3_gnd bp3 bp3_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+
+xbp2_n1 bp2_b SBP2 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbp2_p1 bp2_b SBP2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbp2_n2 bp2_t bp2_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbp2_p2 bp2_t bp2_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbp2_ref VREF bp2_t bp2 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+xbp2_gnd bp2 bp2_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+
+xbp1_n1 bp1_b SBP1 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbp1_p1 bp1_b SBP1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbp1_n2 bp1_t bp1_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbp1_p2 bp1_t bp1_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbp1_ref VREF bp1_t bp1 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+xbp1_gnd bp1 bp1_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+
+xbp0_n1 bp0_b SBP0 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbp0_p1 bp0_b SBP0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbp0_n2 bp0_t bp0_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbp0_p2 bp0_t bp0_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbp0_ref VREF bp0_t bp0 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+xbp0_gnd bp0 bp0_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+
+xbn3_n1 bn3_b SBN3 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbn3_p1 bn3_b SBN3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbn3_n2 bn3_t bn3_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbn3_p2 bn3_t bn3_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbn3_ref VREF bn3_t bn3 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+xbn3_gnd bn3 bn3_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+
+xbn2_n1 bn2_b SBN2 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbn2_p1 bn2_b SBN2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbn2_n2 bn2_t bn2_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbn2_p2 bn2_t bn2_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbn2_ref VREF bn2_t bn2 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+xbn2_gnd bn2 bn2_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+
+xbn1_n1 bn1_b SBN1 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbn1_p1 bn1_b SBN1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbn1_n2 bn1_t bn1_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbn1_p2 bn1_t bn1_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbn1_ref VREF bn1_t bn1 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+xbn1_gnd bn1 bn1_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+
+xbn0_n1 bn0_b SBN0 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbn0_p1 bn0_b SBN0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbn0_n2 bn0_t bn0_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
+xbn0_p2 bn0_t bn0_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum buffer
+xbn0_ref VREF bn0_t bn0 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+xbn0_gnd bn0 bn0_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
+
+* units, side P
+* PLUS is the top plate. Every unit is its own instance, so it takes its own mismatch draw.
+xcp3_0 TOPP bp3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp3_1 TOPP bp3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp3_2 TOPP bp3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp3_3 TOPP bp3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp3_4 TOPP bp3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp3_5 TOPP bp3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp3_6 TOPP bp3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp3_7 TOPP bp3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp2_0 TOPP bp2 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp2_1 TOPP bp2 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp2_2 TOPP bp2 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp2_3 TOPP bp2 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp1_0 TOPP bp1 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp1_1 TOPP bp1 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp0_0 TOPP bp0 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcp_fixed TOPP VREF cap_cmim w=3.5u l=3.5u $ unit Cu, always at VREF
+
+* units, side N
+xcn3_0 TOPN bn3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn3_1 TOPN bn3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn3_2 TOPN bn3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn3_3 TOPN bn3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn3_4 TOPN bn3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn3_5 TOPN bn3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn3_6 TOPN bn3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn3_7 TOPN bn3 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn2_0 TOPN bn2 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn2_1 TOPN bn2 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn2_2 TOPN bn2 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn2_3 TOPN bn2 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn1_0 TOPN bn1 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn1_1 TOPN bn1 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn0_0 TOPN bn0 cap_cmim w=3.5u l=3.5u $ unit Cu
+xcn_fixed TOPN VREF cap_cmim w=3.5u l=3.5u $ unit Cu, always at VREF
+
+.ends sar_array
