@@ -1,0 +1,26 @@
+#!/usr/bin/env tclsh
+# Phase margins of the auto-zero and common-mode loops from the stability bench.
+# usage: tclsh benches/margin.tcl ?folder?
+
+source [file join [file dirname [info script]] .. scripts margin.tcl]
+
+if {[llength $argv] == 1} {
+    set folder [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    puts stderr "margin.tcl: no folder given and SIGNOFF_DIR is unset"
+    exit 2
+}
+
+if {[catch {
+    set az [margin::phase_margin [margin::read_loop [file join $folder az_loop.dat]]]
+    set cmfb [margin::phase_margin [margin::read_loop [file join $folder cmfb_loop.dat]]]
+} message]} {
+    puts stderr "margin.tcl: $message"
+    exit 1
+}
+puts [format "az_pm_deg = %.4g" [dict get $az margin_deg]]
+puts [format "az_ugf_mhz = %.4g" [expr {[dict get $az crossing_hz] / 1e6}]]
+puts [format "cmfb_pm_deg = %.4g" [dict get $cmfb margin_deg]]
+puts [format "cmfb_ugf_mhz = %.4g" [expr {[dict get $cmfb crossing_hz] / 1e6}]]

@@ -1,0 +1,74 @@
+# Phase margin of a loop gain from an AC table.
+#
+# The table is ngspice's wrdata of the loop gain T (with wr_singlescale and
+# wr_vecnames): frequency, real part and imaginary part. T is the return
+# ratio, so a stable negative-feedback loop has T near +|T| at low frequency.
+
+namespace eval margin {}
+
+proc margin::read_loop {path} {
+    if {![file exists $path]} {
+        error "no loop-gain file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "loop-gain file $path has too few rows"
+    }
+    set rows {}
+    set row_number 1
+    foreach line [lrange $lines 1 end] {
+        incr row_number
+        if {[llength $line] != 3} {
+            error "row $row_number of $path has [llength $line] fields, 3 needed"
+        }
+        foreach value $line {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "row $row_number of $path: '$value' is no number"
+            }
+        }
+        lappend rows $line
+    }
+    return $rows
+}
+
+# phase of T in degrees, in (-360, 0]
+proc margin::phase {re im} {
+    set degrees [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+    if {$degrees > 0} {
+        set degrees [expr {$degrees - 360.0}]
+    }
+    return $degrees
+}
+
+# the first crossing of |T| = 1 from above, interpolated in log f and log |T|
+proc margin::phase_margin {rows} {
+    lassign [lindex $rows 0] f0 re0 im0
+    if {hypot($re0, $im0) <= 1.0} {
+        error "the loop gain is below 1 at the lowest frequency"
+    }
+    if {$re0 <= 0} {
+        error "the loop gain is not positive at the lowest frequency: positive feedback or a wrong sign"
+    }
+    set previous [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        lassign $previous f1 re1 im1
+        lassign $row f2 re2 im2
+        set m1 [expr {hypot($re1, $im1)}]
+        set m2 [expr {hypot($re2, $im2)}]
+        if {$m1 >= 1.0 && $m2 < 1.0} {
+            set share [expr {log($m1) / (log($m1) - log($m2))}]
+            set frequency [expr {exp(log($f1) + $share * (log($f2) - log($f1)))}]
+            set p1 [phase $re1 $im1]
+            set p2 [phase $re2 $im2]
+            if {abs($p2 - $p1) > 180.0} {
+                error "the phase jumps by [expr {abs($p2 - $p1)}] degrees at the crossing: sample the sweep finer"
+            }
+            set crossing_phase [expr {$p1 + $share * ($p2 - $p1)}]
+            return [dict create margin_deg [expr {180.0 + $crossing_phase}] crossing_hz $frequency]
+        }
+        set previous $row
+    }
+    error "the loop gain never falls below 1 in the sweep"
+}
