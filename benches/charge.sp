@@ -68,64 +68,12 @@ RISO ISOS ISO 1k
 .tran 0.2n 5u
 
 .control
+set wr_singlescale
+set wr_vecnames
+* X residues are microvolts on nodes near 0.35 V, so the samples keep 12 digits
+set numdgt=12
 run
-let xd = v(XP) - v(XN)
-meas tran vrefm find v(VREF) at=4.3u
-let ideal = 60 / (2 * vrefm)
-
-* balance code of each period from windows A and B
-* Window B is mapped onto the code axis of window A (code - 1, sign turned),
-* and the balance is interpolated between the two points. Periods 1 to 3
-* start at 1, 2 and 3 us.
-let dsettle = vector(3)
-let dwindow = vector(3)
-let codea = vector(3)
-let codeb = vector(3)
-let codea[0] = 13
-let codeb[0] = 17
-let codea[1] = 25
-let codeb[1] = 29
-let codea[2] = 1
-let codeb[2] = 5
-let k = 0
-while k < 3
-  let t0 = (k + 1) * 1u
-  let tref = t0 + 370n
-  let tenda = t0 + 686n
-  let tendb = t0 + 998n
-  let tstarta = t0 + 437.5n
-  let tstartb = t0 + 750n
-  meas tran xref find xd at=$&tref
-  meas tran xa find xd at=$&tenda
-  meas tran xb find xd at=$&tendb
-  meas tran wa avg xd from=$&tstarta to=$&tenda
-  meas tran wb avg xd from=$&tstartb to=$&tendb
-  let ya = xa - xref
-  let yb = xref - xb
-  let dsettle[k] = codea[k] + ya * (codeb[k] - codea[k]) / (ya - yb)
-  let ya = wa - xref
-  let yb = xref - wb
-  let dwindow[k] = codea[k] + ya * (codeb[k] - codea[k]) / (ya - yb)
-  let k = k + 1
-end
-
-let ratio = (dsettle[1] - dsettle[2]) / 0.08
-let ratio_error_pct = abs(ratio / ideal - 1) * 100
-let injection_uv = abs(dwindow[0] - 15) / ideal * 1e6
-
-* settling of X after the input-side edges with the largest steps
-meas tran xref4 find xd at=4.370u
-meas tran xa4 find xd at=4.686u
-meas tran xb4 find xd at=4.998u
-let erra = abs(xd - xa4) / abs(xa4 - xref4)
-let errb = abs(xd - xb4) / abs(xb4 - xa4)
-meas tran ta when erra=1e-3 cross=last from=4.376u to=4.686u
-meas tran tb when errb=1e-3 cross=last from=4.6885u to=4.998u
-let settle_ns = max((ta - 4.3755u), (tb - 4.688u)) * 1e9
-
-echo "ratio_error_pct = $&ratio_error_pct"
-echo "settle_ns = $&settle_ns"
-echo "injection_uv = $&injection_uv"
+wrdata charge.dat v(XP) v(XN) v(VREF)
 .endc
 
 .end

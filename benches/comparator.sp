@@ -44,46 +44,12 @@ cload out 0 5f
 
 
 .control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 save v(vdda) v(ckc) v(out) v(vd) i(vdda)
 run
-let half = v(vdda)[0]/2
-
-* decision times, from the CKC edge to OUT at mid-supply
-meas tran d1 trig v(ckc) val=$&half td=160n cross=1 targ v(out) val=$&half td=160n rise=1
-meas tran d2 trig v(ckc) val=$&half td=220n cross=1 targ v(out) val=$&half td=220n fall=1
-meas tran d3 trig v(ckc) val=$&half td=285n cross=1 targ v(out) val=$&half td=285n rise=1
-meas tran d4 trig v(ckc) val=$&half td=345n cross=1 targ v(out) val=$&half td=345n fall=1
-meas tran d5 trig v(ckc) val=$&half td=410n cross=1 targ v(out) val=$&half td=410n rise=1
-meas tran d6 trig v(ckc) val=$&half td=1160n cross=1 targ v(out) val=$&half td=1160n fall=1
-meas tran d7 trig v(ckc) val=$&half td=1220n cross=1 targ v(out) val=$&half td=1220n rise=1
-meas tran d8 trig v(ckc) val=$&half td=1285n cross=1 targ v(out) val=$&half td=1285n fall=1
-meas tran d9 trig v(ckc) val=$&half td=1345n cross=1 targ v(out) val=$&half td=1345n rise=1
-meas tran d10 trig v(ckc) val=$&half td=1410n cross=1 targ v(out) val=$&half td=1410n fall=1
-
-* held input just before each decision
-meas tran v1 find v(vd) at=175n
-meas tran v2 find v(vd) at=237.5n
-meas tran v3 find v(vd) at=300n
-meas tran v4 find v(vd) at=362.5n
-meas tran v5 find v(vd) at=425n
-meas tran v6 find v(vd) at=1175n
-meas tran v7 find v(vd) at=1237.5n
-meas tran v8 find v(vd) at=1300n
-meas tran v9 find v(vd) at=1362.5n
-meas tran v10 find v(vd) at=1425n
-
-* supply over two periods, ten decisions
-meas tran iavg avg i(vdda) from=100n to=2100n
-
-compose times values d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
-compose inputs values v1 v2 v3 v4 v5 v6 v7 v8 v9 v10
-let inputs = abs(inputs)
-let decide_ns = vecmax(times)*1e9
-let vin_min_mv = vecmin(inputs)*1e3
-let power_uw = -iavg*v(vdda)[0]*1e6
-print decide_ns
-print power_uw
-print vin_min_mv
+wrdata comparator.dat v(vdda) v(ckc) v(out) v(vd) i(vdda)
 .endc
 
 .end

@@ -62,40 +62,11 @@ RTN TNS TN 1k
 .tran 0.2n 2u
 
 .control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 run
-meas tran vrefm find v(VREF) at=1.3u
-meas tran iref avg i(VREFS) from=0.99u to=1.99u
-let iref_na = abs(iref) * 1e9
-
-* worst plate error after each edge of the second period
-let edges = vector(3)
-let ends = vector(3)
-let edges[0] = 1.0005u
-let edges[1] = 1.3755u
-let edges[2] = 1.688u
-let ends[0] = 1.37u
-let ends[1] = 1.686u
-let ends[2] = 1.99u
-let settle = vector(3)
-let k = 0
-while k < 3
-  let tend = ends[k]
-  let worst = 0 * v(BP4)
-  foreach plate BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN
-    meas tran final find v($plate) at=$&tend
-    let err = abs(v($plate) - final)
-    let worst = 0.5 * (worst + err + abs(worst - err))
-  end
-  let band = 1e-3 * vrefm
-  let tedge = edges[k]
-  meas tran tsettle when worst=$&band cross=last from=$&tedge to=$&tend
-  let settle[k] = tsettle - tedge
-  let k = k + 1
-end
-let settle_ns = vecmax(settle) * 1e9
-
-echo "settle_ns = $&settle_ns"
-echo "iref_na = $&iref_na"
+wrdata dac_settle.dat v(VREF) i(VREFS) v(BP4) v(BP3) v(BP2) v(BP1) v(BP0) v(BN4) v(BN3) v(BN2) v(BN1) v(BN0) v(TBP) v(TBN)
 .endc
 
 .end

@@ -66,6 +66,12 @@ xbias ibias vtrep vbp vcp vcn vdmp vdd_bias 0 bias
 xgm xp xn lop lon spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdd_gm 0 gm
 xlf spp spn snp snn lop lon rst vcp vcn vcm vdd_lf 0 loop_filter
 
+* common-mode kick: equal charge into LOP and LON in the AZ after the droop
+* periods, while both nodes are high impedance
+.param tkick='trel+10*tper+h' qkick=150f tflat=80n
+ikp 0 lop pulse(0 '{qkick/(tflat+10n)}' {tkick} 10n 10n {tflat} 1)
+ikn 0 lon pulse(0 '{qkick/(tflat+10n)}' {tkick} 10n 10n {tflat} 1)
+
 bcm cm 0 v='(v(lop) + v(lon))/2 - v(vcm)'
 bpsup psup 0 v='v(vdda)*(i(vsgm) + i(vsbias))'
 
@@ -73,7 +79,9 @@ bpsup psup 0 v='v(vdda)*(i(vsgm) + i(vsbias))'
 
 .control
 set noaskquit
-tran 0.5n 15.1u
+* A 0.25 ns print step and a 1 ns step limit avoid a "timestep too small" in the
+* periods after the kick.
+tran 0.25n 25.7u 0 1n
 
 let dd = v(lop) - v(lon)
 
@@ -94,6 +102,11 @@ meas tran pavg avg v(psup) from=13u to=14u
 meas tran vtrep_ramp find v(vtrep) at=4.5u
 meas tran vtrep_end find v(vtrep) at=14.9u
 
+* kick size in the hold, and the window-A common mode ten periods later
+meas tran cmpre find v(cm) at=15.05u
+meas tran cmpost find v(cm) at=15.2u
+meas tran cmlate avg v(cm) from=25.47u to=25.68u
+
 let lsb = 0.1/16
 let base = d2 - d1
 let k = ((d4 - d2)/2 - base)/lsb
@@ -105,6 +118,8 @@ let lop_cm_mv = 1000*max(abs(cmmax), abs(cmmin))
 let power_uw = pavg*1e6
 let offset_lsb = base/lsb
 let bias_start_mv = 1000*abs(vtrep_ramp - vtrep_end)
+let cm_kick_mv = 1000*abs(cmpost - cmpre)
+let cm_return_mv = 1000*abs(cmlate)
 print d0 d1 d2 d3 d4 d7 d8 d10 d8w
 echo "k = $&k"
 echo "droop_pct = $&droop_pct"
@@ -113,5 +128,7 @@ echo "lop_cm_mv = $&lop_cm_mv"
 echo "power_uw = $&power_uw"
 echo "drift_lsb = $&offset_lsb"
 echo "bias_start_mv = $&bias_start_mv"
+echo "cm_kick_mv = $&cm_kick_mv"
+echo "cm_return_mv = $&cm_return_mv"
 .endc
 .end

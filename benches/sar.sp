@@ -68,45 +68,12 @@ bvd vd 0 v=v(topp)-v(topn)
 .tran 0.1n 5.5u
 
 .control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 save v(vdda) v(comp) v(vd) i(vmeter_p) i(vmeter_n)
 run
-let half = v(vdda)[0]/2
-
-* decisions, read 45 ns after their CKC edge
-compose expect values 0 0 1 0 0 0 1 1 1 1 1 0 0 0 0 1 0 1 1 0 1 1 1 1 0
-compose checks values 607.5e-9 670e-9 732.5e-9 795e-9 857.5e-9 1607.5e-9 1670e-9 1732.5e-9 1795e-9 1857.5e-9 2607.5e-9 2670e-9 2732.5e-9 2795e-9 2857.5e-9 3607.5e-9 3670e-9 3732.5e-9 3795e-9 3857.5e-9 4607.5e-9 4670e-9 4732.5e-9 4795e-9 4857.5e-9
-let seen = expect*0
-let k = 0
-while k < length(checks)
-  let at = checks[k]
-  meas tran level find v(comp) at=$&at
-  let seen[k] = level gt half
-  let k = k + 1
-end
-let bit_errors = mean(abs(seen - expect))*length(expect)
-
-* differential charge returned on reconnection
-compose reconnect values 937.5e-9 1937.5e-9 2937.5e-9 3937.5e-9 4937.5e-9
-let charge = reconnect*0
-let k = 0
-while k < length(reconnect)
-  let from = reconnect[k] - 2e-9
-  let to = reconnect[k] + 50e-9
-  meas tran qp integ i(vmeter_p) from=$&from to=$&to
-  meas tran qn integ i(vmeter_n) from=$&from to=$&to
-  let charge[k] = abs(qp - qn)
-  let k = k + 1
-end
-let kickback_fc = vecmax(charge)*1e15
-
-* LSB at the top plates, from the restore at h = 6 of the first period (11 units switched)
-meas tran vd_before find v(vd) at=872.5n
-meas tran vd_after find v(vd) at=895n
-let lsb_mv = abs(vd_before - vd_after)/11*1e3
-
-print bit_errors
-print kickback_fc
-print lsb_mv
+wrdata sar.dat v(vdda) v(comp) v(vd) i(vmeter_p) i(vmeter_n)
 .endc
 
 .end

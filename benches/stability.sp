@@ -43,7 +43,7 @@ lbaz xsw_a xp {lbig}
 cbaz xp azin {cbig}
 vaz_ac azin 0 dc 0 ac 0
 xrepx xsw_a 0 cap_cmim w='wu*(nx-sqrt(nx*nx-nx))' l='wu*(nx+sqrt(nx*nx-nx))'
-xrepc xsw_a 0 cap_cmim w=19u l=19u
+xrepc xsw_a 0 cap_cmim w=23u l=23u
 
 * CM loop break at LOP/LON between the integrator and the CMFB sense; the open
 * end carries a replica of the sense capacitor
@@ -52,8 +52,8 @@ lbn lona lonb {lbig}
 cbp lopb cmin {cbig}
 cbn lonb cmin {cbig}
 vcm_ac cmin 0 dc 0 ac 0
-xrepp lopa 0 cap_cmim w=11.5u l=11.5u
-xrepn lona 0 cap_cmim w=11.5u l=11.5u
+xrepp lopa 0 cap_cmim w=14u l=14u
+xrepn lona 0 cap_cmim w=14u l=14u
 
 * DC only: the refresh sets the CMFB node as VTREP plus the LOP/LON common-mode
 * error, X and the PMOS gates keep their AZ values, and a differential hold

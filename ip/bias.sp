@@ -11,7 +11,7 @@ xmsink2 VBP IBIAS AVSS AVSS sg13_lv_nmos w=1u l=4u $ 100 nA
 xmsink3 VCP IBIAS AVSS AVSS sg13_lv_nmos w=1u l=4u $ 100 nA
 
 * tail replica
-xmtrep VTREP VTREP VDDA VDDA sg13_lv_pmos w=1u l=1u $ one sixth of the Gm tail (6/1)
+xmtrep VTREP VTREP VDDA VDDA sg13_lv_pmos w=1u l=1u $ one ninth of the Gm tail (9/1)
 
 * PMOS gate and cascode gate diodes
 * Both sit at a higher current density than the 20/1 Gm device, so VDDA - VBP and

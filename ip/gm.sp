@@ -37,20 +37,28 @@ xnd2p dump win nd1 VDDA sg13_lv_pmos w=0.6u l=0.13u
 xnd1n dump az AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
 xnd2n dump win AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
 
-* tail
-xmtail tail tg VDDA VDDA sg13_lv_pmos w=6u l=1u $ six units of the bias replica, 600 nA
+* tails, steered at the drain
+* The tail gates stay put and their drains are switched, because a tail gate
+* moved between VTREP and the CMFB node shares its charge with that node every
+* period, which outweighs the 6 fF refresh and walks the common mode away.
+xmtr tailr VTREP VDDA VDDA sg13_lv_pmos w=9u l=1u $ nine units of the bias replica, 900 nA
+xmtc tailc vctl VDDA VDDA sg13_lv_pmos w=9u l=1u $ as xmtr
+xstr tail win tailr VDDA sg13_lv_pmos w=2u l=0.13u $ replica tail in AZ and hold, a few mV drop
+xstc tail winb tailc VDDA sg13_lv_pmos w=2u l=0.13u $ CMFB tail in the windows
 
-* input devices, 300 nA each
-xmpp dpp gpp tail tail sg13_lv_pmos w=20u l=1u $ weak inversion, 9 uS, 55 fF Cgg
-xmpn dpn gpn tail tail sg13_lv_pmos w=20u l=1u $ as xmpp
+* input devices, 450 nA each
+* Fingers of 10 um, because the kit model gives a single PMOS finger wider than
+* that a higher threshold (about 90 mV more VSG at 30 um), which ate the tail headroom.
+xmpp dpp gpp tail tail sg13_lv_pmos w=30u l=1u ng=3 $ weak inversion, 13 uS, 80 fF Cgg
+xmpn dpn gpn tail tail sg13_lv_pmos w=30u l=1u ng=3 $ as xmpp
 * The long-channel NMOS threshold is low here (20/1 needs 25 mV of VGS at
 * ff_hot), so W/L = 1 keeps X, and the AZ drain voltage, above 4 UT.
-xmnp dnp XP AVSS AVSS sg13_lv_nmos w=4u l=4u $ 7.5 to 8 uS, VGS 0.14 to 0.26 V
-xmnn dnn XN AVSS AVSS sg13_lv_nmos w=4u l=4u $ as xmnp
+xmnp dnp XP AVSS AVSS sg13_lv_nmos w=6u l=4u $ 11 to 12 uS, VGS 0.14 to 0.26 V
+xmnn dnn XN AVSS AVSS sg13_lv_nmos w=6u l=4u $ as xmnp
 
 * PMOS gate coupling
-xccp XP gpp cap_cmim w=19u l=19u $ 0.55 pF, 10 Cgg
-xccn XN gpn cap_cmim w=19u l=19u $ as xccp
+xccp XP gpp cap_cmim w=23u l=23u $ 0.8 pF, 10 Cgg
+xccn XN gpn cap_cmim w=23u l=23u $ as xccp
 
 * side P drain network
 * The drains are joined through xsjp in AZ and while parked, so the X switch
@@ -77,22 +85,16 @@ xsann SNP oca dnn AVSS sg13_lv_nmos w=1u l=0.13u
 xsbnp SPN ocbb dpn VDDA sg13_lv_pmos w=1u l=0.13u
 xsbnn SNN ocb dnn AVSS sg13_lv_nmos w=1u l=0.13u
 
-* tail gate: CMFB node in the windows, replica otherwise
-* The AZ must not follow the CMFB, or an input common mode walks the bias away
-* period by period.
-xstcn tg win vctl AVSS sg13_lv_nmos w=0.3u l=0.13u
-xstcp tg winb vctl VDDA sg13_lv_pmos w=0.3u l=0.13u
-xstrn tg winb VTREP AVSS sg13_lv_nmos w=0.3u l=0.13u
-xstrp tg win VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u
+* CMFB node
 xsrst vctl rstb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u
 
 * CMFB sense capacitors
-xcmp LOP vctl cap_cmim w=11.5u l=11.5u $ 0.2 pF each, 90 % of the node against the tail gate
-xcmn LON vctl cap_cmim w=11.5u l=11.5u $ as xcmp
+xcmp LOP vctl cap_cmim w=14u l=14u $ 0.3 pF each, 90 % of the node against the tail gate
+xcmn LON vctl cap_cmim w=14u l=14u $ as xcmp
 
 * refresh capacitors, precharged in AZ and placed across the sense capacitors with SMP
 * Each takes Cr/C of LOP - LON per period, so they are the smallest cmim.
-xcrp rap rbp cap_cmim w=2u l=2u $ 6.3 fF, 0.26 % of 2.45 pF
+xcrp rap rbp cap_cmim w=2u l=2u $ 6.3 fF, 0.17 % of 3.6 pF
 xsrap rap az VCM AVSS sg13_lv_nmos w=0.3u l=0.13u
 xsrsp rap smp LOP AVSS sg13_lv_nmos w=0.3u l=0.13u
 xsrbp rbp azb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u

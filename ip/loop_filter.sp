@@ -9,15 +9,16 @@ xir2n rst rstb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
 xir2p rst rstb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 
 * cascodes
-xmcpp LOP VCP SPP SPP sg13_lv_pmos w=20u l=1u $ as the Gm PMOS, so VCP tracks its VSG
-xmcnp LOP VCN SNP AVSS sg13_lv_nmos w=20u l=8u $ long L for the 100 MOhm output resistance
-xmcpn LON VCP SPN SPN sg13_lv_pmos w=20u l=1u $ as xmcpp
-xmcnn LON VCN SNN AVSS sg13_lv_nmos w=20u l=8u $ as xmcnp
+xmcpp LOP VCP SPP SPP sg13_lv_pmos w=30u l=1u ng=3 $ as the Gm PMOS, so VCP tracks its VSG
+xmcnp LOP VCN SNP AVSS sg13_lv_nmos w=30u l=8u $ long L for the 100 MOhm output resistance
+xmcpn LON VCP SPN SPN sg13_lv_pmos w=30u l=1u ng=3 $ as xmcpp
+xmcnn LON VCN SNN AVSS sg13_lv_nmos w=30u l=8u $ as xmcnp
 
 * integration capacitors
-* About 1.9 pF, 2.45 pF at LOP with the SAR and CMFB loads, which sets k near 1.
-xcip LOP AVSS cap_cmim w=35.5u l=35.5u
-xcin LON AVSS cap_cmim w=35.5u l=35.5u
+* About 2.9 pF, 3.6 pF at LOP with the SAR and CMFB loads, which sets k near 1
+* with the 900 nA Gm and keeps the refresh loss at 0.17 %.
+xcip LOP AVSS cap_cmim w=44u l=44u
+xcin LON AVSS cap_cmim w=44u l=44u
 
 * reset to VCM
 xsrpn LOP rst VCM AVSS sg13_lv_nmos w=0.3u l=0.5u $ long L keeps the off leakage low at ff_hot
