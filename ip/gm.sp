@@ -3,39 +3,39 @@
 .subckt gm XP XN LOP LON SPP SPN SNP SNN AZ OCA OCB SMP RST VTREP VBP VDMP VCM VDDA AVSS
 
 * control buffers
-xiaz1n azb AZ AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xiaz1p azb AZ VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xiaz2n az azb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xiaz2p az azb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+xiaz1n azb AZ AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ buffer, minimum length, a few switch gates in about 1 ns
+xiaz1p azb AZ VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
+xiaz2n az azb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiaz2p az azb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 * own buffer for the X switches, so the stability bench can open the AZ loop there
-xiaz3n azx azb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xiaz3p azx azb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xioa1n ocab OCA AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xioa1p ocab OCA VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xioa2n oca ocab AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xioa2p oca ocab VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xiob1n ocbb OCB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xiob1p ocbb OCB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xiob2n ocb ocbb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xiob2p ocb ocbb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xism1n smpb SMP AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xism1p smpb SMP VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xism2n smp smpb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xism2p smp smpb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xirs1n rstb RST AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xirs1p rstb RST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+xiaz3n azx azb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiaz3p azx azb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xioa1n ocab OCA AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xioa1p ocab OCA VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xioa2n oca ocab AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xioa2p oca ocab VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xiob1n ocbb OCB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiob1p ocbb OCB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xiob2n ocb ocbb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiob2p ocb ocbb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xism1n smpb SMP AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xism1p smpb SMP VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xism2n smp smpb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xism2p smp smpb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xirs1n rstb RST AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xirs1p rstb RST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 
 * window decode: winb = nor(oca, ocb), dump = nor(az, win)
-xnw1p nw1 oca VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xnw2p winb ocb nw1 VDDA sg13_lv_pmos w=0.6u l=0.13u
-xnw1n winb oca AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xnw2n winb ocb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xiwn win winb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xiwp win winb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xnd1p nd1 az VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xnd2p dump win nd1 VDDA sg13_lv_pmos w=0.6u l=0.13u
-xnd1n dump az AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xnd2n dump win AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
+xnw1p nw1 oca VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ series pair of the NOR, twice the inverter PMOS
+xnw2p winb ocb nw1 VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xnw1p
+xnw1n winb oca AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xnw2n winb ocb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiwn win winb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiwp win winb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xnd1p nd1 az VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xnw1p
+xnd2p dump win nd1 VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xnw1p
+xnd1n dump az AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xnd2n dump win AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 
 * tails, steered at the drain
 * The tail gates stay put and their drains are switched, because a tail gate
@@ -67,26 +67,26 @@ xsjp dpp winb dnp AVSS sg13_lv_nmos w=1u l=0.13u $ carries 300 nA with a few mV 
 xsxp dnp azx XP AVSS sg13_lv_nmos w=0.3u l=0.5u $ long L keeps its leakage off X
 xsdp dnp dump VDMP AVSS sg13_lv_nmos w=0.3u l=0.13u $ carries only the PMOS-NMOS difference
 xsgpn gpp az VBP AVSS sg13_lv_nmos w=0.3u l=0.13u $ VBP is mid-rail, so a gate pair
-xsgpp gpp azb VBP VDDA sg13_lv_pmos w=0.3u l=0.13u
+xsgpp gpp azb VBP VDDA sg13_lv_pmos w=0.3u l=0.13u $ PMOS half of the VBP gate pair
 * window A goes straight: side P to the LON cascodes, because the side current falls as X rises
 xsapp SPN ocab dpp VDDA sg13_lv_pmos w=1u l=0.13u $ PMOS at 0.7 to 0.9 V, a few mV drop
 xsapn SNN oca dnp AVSS sg13_lv_nmos w=1u l=0.13u $ NMOS near 0.2 V
-xsbpp SPP ocbb dpp VDDA sg13_lv_pmos w=1u l=0.13u
-xsbpn SNP ocb dnp AVSS sg13_lv_nmos w=1u l=0.13u
+xsbpp SPP ocbb dpp VDDA sg13_lv_pmos w=1u l=0.13u $ as xsapp
+xsbpn SNP ocb dnp AVSS sg13_lv_nmos w=1u l=0.13u $ as xsapn
 
 * side N drain network
-xsjn dpn winb dnn AVSS sg13_lv_nmos w=1u l=0.13u
-xsxn dnn azx XN AVSS sg13_lv_nmos w=0.3u l=0.5u
-xsdn dnn dump VDMP AVSS sg13_lv_nmos w=0.3u l=0.13u
-xsgnn gpn az VBP AVSS sg13_lv_nmos w=0.3u l=0.13u
-xsgnp gpn azb VBP VDDA sg13_lv_pmos w=0.3u l=0.13u
-xsanp SPP ocab dpn VDDA sg13_lv_pmos w=1u l=0.13u
-xsann SNP oca dnn AVSS sg13_lv_nmos w=1u l=0.13u
-xsbnp SPN ocbb dpn VDDA sg13_lv_pmos w=1u l=0.13u
-xsbnn SNN ocb dnn AVSS sg13_lv_nmos w=1u l=0.13u
+xsjn dpn winb dnn AVSS sg13_lv_nmos w=1u l=0.13u $ as xsjp
+xsxn dnn azx XN AVSS sg13_lv_nmos w=0.3u l=0.5u $ as xsxp
+xsdn dnn dump VDMP AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsdp
+xsgnn gpn az VBP AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsgpn
+xsgnp gpn azb VBP VDDA sg13_lv_pmos w=0.3u l=0.13u $ as xsgpp
+xsanp SPP ocab dpn VDDA sg13_lv_pmos w=1u l=0.13u $ as xsapp
+xsann SNP oca dnn AVSS sg13_lv_nmos w=1u l=0.13u $ as xsapn
+xsbnp SPN ocbb dpn VDDA sg13_lv_pmos w=1u l=0.13u $ as xsapp
+xsbnn SNN ocb dnn AVSS sg13_lv_nmos w=1u l=0.13u $ as xsapn
 
 * CMFB node
-xsrst vctl rstb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u
+xsrst vctl rstb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum, sets the CMFB node to VTREP in reset
 
 * CMFB sense capacitors
 xcmp LOP vctl cap_cmim w=14u l=14u $ 0.3 pF each, 90 % of the node against the tail gate
@@ -95,14 +95,14 @@ xcmn LON vctl cap_cmim w=14u l=14u $ as xcmp
 * refresh capacitors, precharged in AZ and placed across the sense capacitors with SMP
 * Each takes Cr/C of LOP - LON per period, so they are the smallest cmim.
 xcrp rap rbp cap_cmim w=2u l=2u $ 6.3 fF, 0.17 % of 3.6 pF
-xsrap rap az VCM AVSS sg13_lv_nmos w=0.3u l=0.13u
-xsrsp rap smp LOP AVSS sg13_lv_nmos w=0.3u l=0.13u
-xsrbp rbp azb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u
-xsrcp rbp smpb vctl VDDA sg13_lv_pmos w=0.3u l=0.13u
-xcrn ran rbn cap_cmim w=2u l=2u
-xsran ran az VCM AVSS sg13_lv_nmos w=0.3u l=0.13u
-xsrsn ran smp LON AVSS sg13_lv_nmos w=0.3u l=0.13u
-xsrbn rbn azb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u
-xsrcn rbn smpb vctl VDDA sg13_lv_pmos w=0.3u l=0.13u
+xsrap rap az VCM AVSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, moves only 6 fF
+xsrsp rap smp LOP AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsrap
+xsrbp rbp azb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum PMOS, the control side sits near 0.8 V
+xsrcp rbp smpb vctl VDDA sg13_lv_pmos w=0.3u l=0.13u $ as xsrbp
+xcrn ran rbn cap_cmim w=2u l=2u $ as xcrp
+xsran ran az VCM AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsrap
+xsrsn ran smp LON AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsrap
+xsrbn rbn azb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u $ as xsrbp
+xsrcn rbn smpb vctl VDDA sg13_lv_pmos w=0.3u l=0.13u $ as xsrbp
 
 .ends gm

@@ -3,10 +3,10 @@
 .subckt loop_filter SPP SPN SNP SNN LOP LON RST VCP VCN VCM VDDA AVSS
 
 * reset buffers
-xir1n rstb RST AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xir1p rstb RST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-xir2n rst rstb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
-xir2p rst rstb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+xir1n rstb RST AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ buffer, minimum length, four switch gates
+xir1p rstb RST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
+xir2n rst rstb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xir1n
+xir2p rst rstb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xir1p
 
 * cascodes
 xmcpp LOP VCP SPP SPP sg13_lv_pmos w=30u l=1u ng=3 $ as the Gm PMOS, so VCP tracks its VSG
@@ -17,8 +17,8 @@ xmcnn LON VCN SNN AVSS sg13_lv_nmos w=30u l=8u $ as xmcnp
 * integration capacitors
 * About 2.9 pF, 3.6 pF at LOP with the SAR and CMFB loads, which sets k near 1
 * with the 900 nA Gm and keeps the refresh loss at 0.17 %.
-xcip LOP AVSS cap_cmim w=44u l=44u
-xcin LON AVSS cap_cmim w=44u l=44u
+xcip LOP AVSS cap_cmim w=44u l=44u $ 2.9 pF
+xcin LON AVSS cap_cmim w=44u l=44u $ as xcip
 
 * reset to VCM
 xsrpn LOP rst VCM AVSS sg13_lv_nmos w=0.3u l=0.5u $ long L keeps the off leakage low at ff_hot
