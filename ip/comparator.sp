@@ -66,4 +66,28 @@ xqb_p2 qb_s q VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ series pair, twice the wid
 xout_n OUT qb AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, 5 fF load
 xout_p OUT qb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 
+* estimated wire loads
+* Every inner node gets 0.5 fF. Without them the fast regeneration next to the
+* slow starved delay stalled gear integration in the whole channel (timestep too small).
+xwck_b ck_b AVSS cparasitic c=0.5f
+xwck ck AVSS cparasitic c=0.5f
+xwdl_sp dl_sp AVSS cparasitic c=0.5f
+xwdl_b dl_b AVSS cparasitic c=0.5f
+xwdl_sn dl_sn AVSS cparasitic c=0.5f
+xwdl dl AVSS cparasitic c=0.5f
+xwdl_n dl_n AVSS cparasitic c=0.5f
+xwpulse pulse AVSS cparasitic c=0.5f
+xweval eval AVSS cparasitic c=0.5f
+xwtail tail AVSS cparasitic c=0.5f
+xwdp dp AVSS cparasitic c=0.5f
+xwdn dn AVSS cparasitic c=0.5f
+xwop op AVSS cparasitic c=0.5f
+xwon on AVSS cparasitic c=0.5f
+xwopb opb AVSS cparasitic c=0.5f
+xwonb onb AVSS cparasitic c=0.5f
+xwq q AVSS cparasitic c=0.5f
+xwqb qb AVSS cparasitic c=0.5f
+xwq_s q_s AVSS cparasitic c=0.5f
+xwqb_s qb_s AVSS cparasitic c=0.5f
+
 .ends comparator
