@@ -4,19 +4,12 @@
 
 source [file join [file dirname [info script]] .. scripts loopcodes.tcl]
 
-if {[llength $argv] < 1 || [llength $argv] > 2} {
+if {[llength $argv] < 1} {
     puts stderr "usage: codes.tcl function|gain|offset|recovery|common_mode ?folder?"
     exit 2
 }
 set bench [lindex $argv 0]
-if {[llength $argv] == 2} {
-    set folder [lindex $argv 1]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    puts stderr "codes.tcl: no folder given and SIGNOFF_DIR is unset"
-    exit 2
-}
+set folder [table::run_folder codes.tcl [lrange $argv 1 end]]
 if {![info exists env(SIGNOFF_VDD)]} {
     puts stderr "codes.tcl: SIGNOFF_VDD is unset"
     exit 2

@@ -4,14 +4,7 @@
 
 source [file join [file dirname [info script]] .. scripts margin.tcl]
 
-if {[llength $argv] == 1} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    puts stderr "margin.tcl: no folder given and SIGNOFF_DIR is unset"
-    exit 2
-}
+set folder [table::run_folder margin.tcl $argv]
 
 if {[catch {
     set az [margin::phase_margin [margin::read_loop [file join $folder az_loop.dat]]]

@@ -117,27 +117,13 @@ module sequencer (
     in_reset = (n.reset_periods != 0);
 
     if (in_reset) begin
-      n.negative     = 1'b0;
-      n.block_period = '0;
-      n.masked       = 2'(MASKED_CODES);
-      n.sar          = '0;
-      n.code         = 5'd15;
-      n.code_valid   = 1'b0;
-      n.iso          = 1'b1;
-      n.cha          = 1'b0;
-      n.chb          = 1'b0;
-      n.dp           = REF_DP;
-      n.dn           = REF_DN;
-      n.tp           = 1'b0;
-      n.tn           = 1'b0;
-      n.az           = 1'b1;
-      n.oca          = 1'b0;
-      n.ocb          = 1'b0;
-      n.smp          = 1'b1;
-      n.rst          = 1'b1;
-      n.sbp          = 4'b1111;
-      n.sbn          = 4'b1111;
-      return n;
+      state_t held;
+      held               = reset_state();
+      held.half          = n.half;
+      held.reset_periods = n.reset_periods;
+      held.mode          = n.mode;
+      held.ckc           = s.ckc;
+      return held;
     end
 
     n.rst = 1'b0;

@@ -22,7 +22,9 @@ module sequencer_ngspice (
     .cha        (out_bits[22]),
     .chb        (out_bits[21]),
     .dp         (out_bits[20:16]),
+    /* verilator lint_off PINCONNECTEMPTY */
     .dn         (),
+    /* verilator lint_on PINCONNECTEMPTY */
     .tp         (out_bits[15]),
     .tn         (out_bits[14]),
     .az         (out_bits[13]),

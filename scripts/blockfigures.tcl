@@ -5,54 +5,15 @@
 # i(...) wrapper and lose the v(...) one. Samples are joined by straight lines,
 # as ngspice's own meas does.
 
-namespace eval blockfigures {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
+source [file join [file dirname [info script]] table.tcl]
 
-# read a wrdata table into a dict of column lists
+namespace eval blockfigures {}
+
+# read a wrdata table into a dict of column lists, time first
 proc blockfigures::read_table {path} {
-    variable number
-    if {![file exists $path]} {
-        error "no sample file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 3} {
-        error "sample file $path has fewer than two rows"
-    }
-
-    set names {}
-    foreach name [lindex $lines 0] {
-        regsub {^v\((.*)\)$} [string tolower $name] {\1} name
-        lappend names $name
-    }
-    if {[lindex $names 0] ne "time"} {
+    set columns [table::read $path]
+    if {[lindex [dict keys $columns] 0] ne "time"} {
         error "sample file $path does not start with a time column"
-    }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-
-    set row_number 1
-    set previous_time -Inf
-    foreach line [lrange $lines 1 end] {
-        incr row_number
-        if {[llength $line] != [llength $names]} {
-            error "row $row_number of $path has [llength $line] fields, the header [llength $names]"
-        }
-        foreach name $names value $line {
-            if {![regexp $number $value]} {
-                error "row $row_number of $path: '$value' is no number"
-            }
-            dict lappend columns $name $value
-        }
-        set time [lindex $line 0]
-        if {$time <= $previous_time} {
-            error "row $row_number of $path: time $time does not increase"
-        }
-        set previous_time $time
     }
     return $columns
 }
@@ -335,19 +296,8 @@ proc blockfigures::comparator_figures {columns} {
 # Command line of a bench script: read the samples from the folder given or
 # from SIGNOFF_DIR, print the figures, and exit 1 with a message on failure.
 proc blockfigures::main {bench file argv} {
-    global env
     set script "$bench.tcl"
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[llength $argv] > 1} {
-        puts stderr "usage: $script ?folder?"
-        exit 2
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "$script: no folder given and SIGNOFF_DIR is unset"
-        exit 2
-    }
+    set folder [table::run_folder $script $argv]
     if {[catch {
         set figures [${bench}_figures [read_table [file join $folder $file]]]
     } message]} {

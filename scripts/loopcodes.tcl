@@ -4,47 +4,15 @@
 # a header of vector names, then one row of numbers for every point of a grid
 # that falls between clock edges. Names may carry ngspice's v(...) wrapper.
 
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval loopcodes {
     variable lsb_volts [expr {2.0 * 0.1 / 60.0}]
     variable masked_after_step 3
 }
 
-# read a wrdata table into a dict of column lists
 proc loopcodes::read_table {path} {
-    if {![file exists $path]} {
-        error "no sample file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 2} {
-        error "sample file $path has no rows"
-    }
-
-    set names {}
-    foreach name [lindex $lines 0] {
-        regsub {^v\((.*)\)$} [string tolower $name] {\1} name
-        lappend names $name
-    }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-
-    set row_number 1
-    foreach line [lrange $lines 1 end] {
-        incr row_number
-        if {[llength $line] != [llength $names]} {
-            error "row $row_number of $path has [llength $line] fields, the header [llength $names]"
-        }
-        foreach name $names value $line {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                error "row $row_number of $path: '$value' is no number"
-            }
-            dict lappend columns $name $value
-        }
-    }
-    return $columns
+    return [table::read $path]
 }
 
 # one record a loop period, taken where SMP has just fallen (the sample instant)
@@ -289,7 +257,7 @@ proc loopcodes::common_mode_figures {records drift_path} {
     }
     set worst_drift 0.0
     foreach value $values {
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} [string trim $value]]} {
+        if {![table::is_number [string trim $value]]} {
             error "common-mode file $drift_path: '$value' is no number"
         }
         if {abs($value) > $worst_drift} {

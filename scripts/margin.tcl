@@ -4,31 +4,18 @@
 # wr_vecnames): frequency, real part and imaginary part. T is the return
 # ratio, so a stable negative-feedback loop has T near +|T| at low frequency.
 
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval margin {}
 
 proc margin::read_loop {path} {
-    if {![file exists $path]} {
-        error "no loop-gain file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 3} {
-        error "loop-gain file $path has too few rows"
+    set columns [table::read $path]
+    if {[dict size $columns] != 3} {
+        error "loop-gain file $path has [dict size $columns] columns, 3 needed"
     }
     set rows {}
-    set row_number 1
-    foreach line [lrange $lines 1 end] {
-        incr row_number
-        if {[llength $line] != 3} {
-            error "row $row_number of $path has [llength $line] fields, 3 needed"
-        }
-        foreach value $line {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                error "row $row_number of $path: '$value' is no number"
-            }
-        }
-        lappend rows $line
+    foreach f [lindex [dict values $columns] 0] re [lindex [dict values $columns] 1] im [lindex [dict values $columns] 2] {
+        lappend rows [list $f $re $im]
     }
     return $rows
 }

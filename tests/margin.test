@@ -72,6 +72,6 @@ test margin-8 {a garbled table fails} -body {
 
 test margin-9 {a missing table fails} -body {
     margin::read_loop [file join $cases no_such_loop.dat]
-} -returnCodes error -match glob -result {no loop-gain file*}
+} -returnCodes error -match glob -result {no sample file*}
 
 cleanupTests
