@@ -74,37 +74,16 @@ rhn lona vcm 1e9
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 
 * AZ loop
 alter vaz_ac ac = 1
 ac dec 20 1k 1g
 let tl = -v(xsw_a)/v(xp)
-let gaz = mag(tl[0])
-* crossover by linear search, phase taken in (-360, 0]
-let tm = mag(tl)
-let tp = 180*ph(tl)/pi
-let fr = real(frequency)
-let n = length(tm)
-let ix = 0
-let fc = 0
-let pmv = 0
-while ix lt n - 1
-  if tm[ix] ge 1
-    if tm[ix+1] lt 1
-      let fc = fr[ix]
-      let pmv = tp[ix]
-    end
-  end
-  let ix = ix + 1
-end
-if pmv gt 0
-  let pmv = pmv - 360
-end
-let az_pm_deg = 180 + pmv
-let faz = fc/1e6
-echo "az_pm_deg = $&az_pm_deg"
-echo "az_ugf_mhz = $&faz"
-echo "az_dc_gain = $&gaz"
+let loop_re = real(tl)
+let loop_im = imag(tl)
+wrdata az_loop.dat loop_re loop_im
 
 * window-A connection with the CMFB closed
 op
@@ -123,29 +102,8 @@ alter vaz_ac ac = 0
 alter vcm_ac ac = 1
 ac dec 20 1k 1g
 let tl = -(v(lopa) + v(lona))/(v(lopb) + v(lonb))
-* crossover by linear search, phase taken in (-360, 0]
-let tm = mag(tl)
-let tp = 180*ph(tl)/pi
-let fr = real(frequency)
-let n = length(tm)
-let ix = 0
-let fc = 0
-let pmv = 0
-while ix lt n - 1
-  if tm[ix] ge 1
-    if tm[ix+1] lt 1
-      let fc = fr[ix]
-      let pmv = tp[ix]
-    end
-  end
-  let ix = ix + 1
-end
-if pmv gt 0
-  let pmv = pmv - 360
-end
-let cmfb_pm_deg = 180 + pmv
-let fcm = fc/1e6
-echo "cmfb_pm_deg = $&cmfb_pm_deg"
-echo "cmfb_ugf_mhz = $&fcm"
+let loop_re = real(tl)
+let loop_im = imag(tl)
+wrdata cmfb_loop.dat loop_re loop_im
 .endc
 .end
