@@ -107,28 +107,22 @@ meas tran cmpre find v(cm) at=15.05u
 meas tran cmpost find v(cm) at=15.2u
 meas tran cmlate avg v(cm) from=25.47u to=25.68u
 
-let lsb = 0.1/16
-let base = d2 - d1
-let k = ((d4 - d2)/2 - base)/lsb
-let loss = (d7 - d10 + 3*base)/3
-let droop_pct = 100*loss/((d7 + d10)/2)
-let loss_hold = d8 - d8w
-let droop_hold_pct = 100*loss_hold/d8
-let lop_cm_mv = 1000*max(abs(cmmax), abs(cmmin))
-let power_uw = pavg*1e6
-let offset_lsb = base/lsb
-let bias_start_mv = 1000*abs(vtrep_ramp - vtrep_end)
-let cm_kick_mv = 1000*abs(cmpost - cmpre)
-let cm_return_mv = 1000*abs(cmlate)
-print d0 d1 d2 d3 d4 d7 d8 d10 d8w
-echo "k = $&k"
-echo "droop_pct = $&droop_pct"
-echo "droop_hold_pct = $&droop_hold_pct"
-echo "lop_cm_mv = $&lop_cm_mv"
-echo "power_uw = $&power_uw"
-echo "drift_lsb = $&offset_lsb"
-echo "bias_start_mv = $&bias_start_mv"
-echo "cm_kick_mv = $&cm_kick_mv"
-echo "cm_return_mv = $&cm_return_mv"
+echo "d0 $&d0" > gm_loop.dat
+echo "d1 $&d1" >> gm_loop.dat
+echo "d2 $&d2" >> gm_loop.dat
+echo "d3 $&d3" >> gm_loop.dat
+echo "d4 $&d4" >> gm_loop.dat
+echo "d7 $&d7" >> gm_loop.dat
+echo "d8 $&d8" >> gm_loop.dat
+echo "d10 $&d10" >> gm_loop.dat
+echo "d8w $&d8w" >> gm_loop.dat
+echo "cmmax $&cmmax" >> gm_loop.dat
+echo "cmmin $&cmmin" >> gm_loop.dat
+echo "pavg $&pavg" >> gm_loop.dat
+echo "vtrep_ramp $&vtrep_ramp" >> gm_loop.dat
+echo "vtrep_end $&vtrep_end" >> gm_loop.dat
+echo "cmpre $&cmpre" >> gm_loop.dat
+echo "cmpost $&cmpost" >> gm_loop.dat
+echo "cmlate $&cmlate" >> gm_loop.dat
 .endc
 .end

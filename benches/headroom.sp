@@ -50,7 +50,7 @@ alter rxn = 1e6
 alter vaz dc = 0
 alter voca dc = $vddv
 alter vsmp dc = $vddv
-set worst = 1
+echo "levels 3" > headroom.dat
 foreach lvl -0.1 0 0.1
   let lv = $vcmv + $lvl
   alter vlop dc = $&lv
@@ -66,18 +66,15 @@ foreach lvl -0.1 0 0.1
   let m7 = v(lon) - v(snn) - u4
   let m8 = v(xgm.dnp) - u4
   let m9 = v(xgm.dnn) - u4
-  let w = m1
-  let w = (m2 lt w)*m2 + (m2 ge w)*w
-  let w = (m3 lt w)*m3 + (m3 ge w)*w
-  let w = (m4 lt w)*m4 + (m4 ge w)*w
-  let w = (m5 lt w)*m5 + (m5 ge w)*w
-  let w = (m6 lt w)*m6 + (m6 ge w)*w
-  let w = (m7 lt w)*m7 + (m7 ge w)*w
-  let w = (m8 lt w)*m8 + (m8 ge w)*w
-  let w = (m9 lt w)*m9 + (m9 ge w)*w
-  if w lt $worst
-    set worst = $&w
-  end
+  echo "margin $&m1" >> headroom.dat
+  echo "margin $&m2" >> headroom.dat
+  echo "margin $&m3" >> headroom.dat
+  echo "margin $&m4" >> headroom.dat
+  echo "margin $&m5" >> headroom.dat
+  echo "margin $&m6" >> headroom.dat
+  echo "margin $&m7" >> headroom.dat
+  echo "margin $&m8" >> headroom.dat
+  echo "margin $&m9" >> headroom.dat
 end
 
 * output resistance at LOP, VCM
@@ -85,10 +82,7 @@ let lv = $vcmv
 alter vlop dc = $&lv
 alter vlon dc = $&lv
 tf i(vlop) vlop
-let rout_mohm = 1e-6/abs(transfer_function)
-let vds_margin_mv = $worst*1000
-echo "vds_margin_mv = $&vds_margin_mv"
-echo "rout_mohm = $&rout_mohm"
+echo "conductance $&transfer_function" >> headroom.dat
 
 * transconductance of one side at 1 MHz, X_P driven alone
 alter vxp ac = 1
