@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 IN ?= +20mV
 
-.PHONY: all sequencer typ test unit logic-check signoff clean
+.PHONY: all sequencer typ test unit logic-check logic-bench signoff clean
 
 all: sequencer
 
@@ -29,6 +29,19 @@ logic-check: $(BUILD)/logic/sequencer_tb
 	$(BUILD)/logic/sequencer_tb | tee $(BUILD)/logic/sequencer_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/logic/sequencer_tb.log
 	grep -q '^reset_unknowns = 0$$' $(BUILD)/logic/sequencer_tb.log
+
+# the logic rows: failed checks in Verilator, unknown outputs after reset in Icarus
+logic-bench: $(BUILD)/logic/sequencer_tb $(BUILD)/logic/sequencer_tb.vvp
+	@$(BUILD)/logic/sequencer_tb > $(BUILD)/logic/verilator.log 2>&1 || { cat $(BUILD)/logic/verilator.log; exit 1; }
+	@vvp -n $(BUILD)/logic/sequencer_tb.vvp > $(BUILD)/logic/icarus.log 2>&1 || { cat $(BUILD)/logic/icarus.log; exit 1; }
+	@grep -q '^\$$finish\|finish' $(BUILD)/logic/icarus.log || { echo "the Icarus bench did not finish" >&2; exit 1; }
+	@grep '^failures = ' $(BUILD)/logic/verilator.log || { echo "no failure count from Verilator" >&2; exit 1; }
+	@grep '^reset_unknowns = ' $(BUILD)/logic/icarus.log || { echo "no unknown count from Icarus" >&2; exit 1; }
+
+$(BUILD)/logic/sequencer_tb.vvp: tests/logic/sequencer_tb.sv rtl/sequencer.sv
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $@ tests/logic/sequencer_tb.sv rtl/sequencer.sv > $(BUILD)/logic/iverilog.log 2>&1 \
+	  || { cat $(BUILD)/logic/iverilog.log; exit 1; }
 
 $(BUILD)/logic/sequencer_tb: tests/logic/sequencer_tb.sv rtl/sequencer.sv
 	mkdir -p $(BUILD)/logic

@@ -97,6 +97,7 @@ module sequencer (
     logic wrapped;
     logic in_reset;
     logic [4:0] word;
+    logic [3:0] step_bit;
 
     n = s;
 
@@ -162,9 +163,10 @@ module sequencer (
       end
       4'd2, 4'd3, 4'd4, 4'd5: begin
         // previous decision to the bottom plates, then fire the next one
-        n.sar[4 - (h - 4'd2)] = comp_in;
-        if (comp_in) n.sbp[3 - (h - 4'd2)] = 1'b0;
-        else         n.sbn[3 - (h - 4'd2)] = 1'b0;
+        step_bit = 4'b1000 >> (h - 4'd2);
+        n.sar    = s.sar | ({step_bit, 1'b0} & {5{comp_in}});
+        if (comp_in) n.sbp = s.sbp & ~step_bit;
+        else         n.sbn = s.sbn & ~step_bit;
         n.ckc = !s.ckc;
         if (h == 4'd5) n.az = 1'b0;
       end

@@ -88,7 +88,8 @@ module sequencer_tb;
   realtime reset_start;
   real block_sum;
   always @(posedge clk) begin
-    if ($isunknown({code, code_valid, iso, cha, chb, dp, dn, tp, tn, az, oca, ocb, smp, rst, sbp, sbn, ckc}) && rst_n)
+    // a reduction XOR is X when any bit is X or Z
+    if (rst_n && ((^{code, code_valid, iso, cha, chb, dp, dn, tp, tn, az, oca, ocb, smp, rst, sbp, sbn, ckc}) === 1'bx))
       unknowns++;
   end
 
