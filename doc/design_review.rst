@@ -36,8 +36,8 @@ the schematic.
      - Loss budget ε ≤ 0.5 % a period. The CMFB senses LOP/LON through its
        capacitive midpoint, and its refresh capacitors are a 2 µm unit
        against about 3 pF.
-     - ``gm_loop`` bench, row ``integrator_loss``; ``gain_error`` at every
-       corner
+     - ``gm_loop`` bench, row ``integrator_loss`` (a hold and a step
+       response of gm, loop_filter and bias); ``gain_error`` at every corner
    * - R3
      - CMFB capacitors reset to VCM on both plates release the tail gate at
        0.5 V, with the tail current wrong by a factor of ten for 20 to 43
@@ -54,8 +54,9 @@ the schematic.
      - CODE_VALID is low for the first 3 codes after every reset and
        test-pattern change, and every mean uses valid codes only. Test
        blocks last 19 periods.
-     - sequencer bench (``make logic-check``); ``gain_error`` and
-       ``testmode`` at every corner
+     - sequencer bench in Verilator and reset test in Icarus, rows
+       ``logic_bench`` and ``logic_reset``; ``gain_error`` and ``testmode``
+       at every corner
    * - R5
      - As first written, phase A put d DAC units at VREF on the side that
        INP feeds, so the DAC added to the input charge.
@@ -77,7 +78,8 @@ the schematic.
      - serious
      - The tail is split: in auto-zero and while parked it comes from the
        replica (gate at VTREP), and only in the windows from the CMFB.
-     - ``common_mode`` bench: +20 mV at ±20 mV input common mode
+     - ``common_mode`` bench: +20 mV at +20 mV and then -20 mV input common
+       mode, rows ``input_common_mode`` and ``input_common_mode_drift``
    * - C2
      - CMFB capacitors set only at reset leave the tail gate floating, and
        leakage at 85 °C would move LOP/LON out of VCM ± 0.1 V within
@@ -85,8 +87,8 @@ the schematic.
      - serious
      - Separate refresh capacitors are precharged to VCM and VTREP in every
        auto-zero and connected across the CMFB capacitors while SMP is high.
-     - ``gm_loop`` bench: a common-mode offset returns to VCM, row
-       ``cm_refresh``
+     - ``gm_loop`` bench: a common-mode kick of about 50 mV returns to VCM,
+       rows ``cm_refresh`` and ``cm_kick``
    * - C3
      - X settles to 0.1 % in 90 to 101 ns after an input-side transition,
        beyond the 62.5 ns blank, because the 10 kOhm source sees about

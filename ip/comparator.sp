@@ -15,8 +15,15 @@ xdl_p dl_b ck dl_sp VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
 xdl_n dl_b ck dl_sn AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
 xdl_sn dl_sn VDDA AVSS AVSS sg13_lv_nmos w=0.15u l=30u $ starver, sets the falling delay
 xdl_c dl_b AVSS cap_cmim w=3.5u l=3.5u $ one array unit, linear delay capacitance
-xdr_n dl dl_b AVSS AVSS sg13_lv_nmos w=0.15u l=1u $ long, limits crossover on the slow ramp
-xdr_p dl dl_b VDDA VDDA sg13_lv_pmos w=0.15u l=1u $ long, limits crossover on the slow ramp
+xdr_n dls dl_b AVSS AVSS sg13_lv_nmos w=0.15u l=1u $ long, limits crossover on the slow ramp
+xdr_p dls dl_b VDDA VDDA sg13_lv_pmos w=0.15u l=1u $ long, limits crossover on the slow ramp
+* The slow ramp is squared up by two minimum inverters before it reaches the XOR.
+* A slow edge on the transmission-gate XOR stalled gear integration in the whole
+* channel (timestep too small) just as eval rose.
+xds1n dlm dls AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, squares the delayed edge
+xds1p dlm dls VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
+xds2n dl dlm AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the XOR and xdi
+xds2p dl dlm VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 xdi_n dl_n dl AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, mux select
 xdi_p dl_n dl VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum, mux select
 
@@ -75,6 +82,8 @@ xwdl_sp dl_sp AVSS cparasitic c=0.5f
 xwdl_b dl_b AVSS cparasitic c=0.5f
 xwdl_sn dl_sn AVSS cparasitic c=0.5f
 xwdl dl AVSS cparasitic c=0.5f
+xwdls dls AVSS cparasitic c=0.5f
+xwdlm dlm AVSS cparasitic c=0.5f
 xwdl_n dl_n AVSS cparasitic c=0.5f
 xwpulse pulse AVSS cparasitic c=0.5f
 xweval eval AVSS cparasitic c=0.5f
