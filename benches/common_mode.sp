@@ -3,7 +3,8 @@
 .param vin=0.02 vcmin=0.02
 
 * the common mode steps just after a sample instant (h = 0 at 4.53 us + n us)
-vvdda vdda 0 {vdd}
+* the supply ramps up, so the operating point is found with every latch unpowered
+vvdda vdda 0 pwl(0 0 0.05u 0 0.35u {vdd})
 vinp inp_src 0 pwl(0 {vcmin+vin/2} 13.6u {vcmin+vin/2} 13.601u {-vcmin+vin/2})
 vinn inn_src 0 pwl(0 {vcmin-vin/2} 13.6u {vcmin-vin/2} 13.601u {-vcmin-vin/2})
 vrstn rstn_src 0 pwl(0 0 0.5u 0 0.501u {vdd})

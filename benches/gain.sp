@@ -3,7 +3,8 @@
 .param vin=0.04
 
 * each level starts just after a sample instant (h = 0 at 4.53 us + n us)
-vvdda vdda 0 {vdd}
+* the supply ramps up, so the operating point is found with every latch unpowered
+vvdda vdda 0 pwl(0 0 0.05u 0 0.35u {vdd})
 vinp inp_src 0 pwl(0 {vin/2} 23.6u {vin/2} 23.601u {-vin/2})
 vinn inn_src 0 pwl(0 {-vin/2} 23.6u {-vin/2} 23.601u {vin/2})
 vrstn rstn_src 0 pwl(0 0 0.5u 0 0.501u {vdd})

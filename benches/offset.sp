@@ -1,7 +1,8 @@
 * offset: shorted inputs, 16 valid codes
 .include benches/harness.sp
 
-vvdda vdda 0 {vdd}
+* the supply ramps up, so the operating point is found with every latch unpowered
+vvdda vdda 0 pwl(0 0 0.05u 0 0.35u {vdd})
 vinp inp_src 0 0
 rshort inp_src inn_src 1m
 vrstn rstn_src 0 pwl(0 0 0.5u 0 0.501u {vdd})

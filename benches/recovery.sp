@@ -2,7 +2,8 @@
 .include benches/harness.sp
 .param vstep=0.045
 
-vvdda vdda 0 {vdd}
+* the supply ramps up, so the operating point is found with every latch unpowered
+vvdda vdda 0 pwl(0 0 0.05u 0 0.35u {vdd})
 vinp inp_src 0 pwl(0 0 9.6u 0 9.601u {vstep/2})
 vinn inn_src 0 pwl(0 0 9.6u 0 9.601u {-vstep/2})
 vrstn rstn_src 0 pwl(0 0 0.5u 0 0.501u {vdd})

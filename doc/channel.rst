@@ -45,6 +45,29 @@ attenuation of the top-plate parasitics. The loop gain k is the change of
 LOP - LON over one period, in SAR LSBs, for one input LSB of error at X. It is
 set near 1 by the Gm bias and the integrator capacitance.
 
+Gm, integrator and common mode
+------------------------------
+
+Each side of the Gm is a current-reuse pair: a 6/4 µm NMOS with its gate on X
+and a 30/1 µm PMOS whose gate is coupled from X through 0.8 pF and takes VBP in
+every auto-zero. The stack of tail, PMOS, output chopper, cascodes and NMOS then
+gets the whole supply less the tail. The tail carries 900 nA at 27 °C from the
+PTAT bias (450 nA a side), and the integrator holds 3.6 pF a side at LOP/LON
+with the SAR array connected, which puts the loop gain k near 1.
+
+The tail is two devices with fixed gates, steered at their drains. In
+auto-zero and while parked it is the replica device (gate at VTREP), so the
+auto-zero always matches the NMOS devices to the same current. Only in the
+windows does the CMFB device carry the tail. An input common mode of ±20 mV
+moves X by about ±10.7 mV in the windows, and the CMFB corrects the tail there
+without the auto-zero following it.
+
+The CMFB senses LOP/LON through two 0.3 pF capacitors to the control node. Two
+refresh capacitors of 6.3 fF are precharged to VCM and VTREP in every
+auto-zero and placed across the sense capacitors while SMP is high, so the
+common mode stays anchored over a long recording. Each refresh takes 0.17 % of
+LOP - LON, within the integrator's loss budget of 0.5 % a period.
+
 Loop period
 -----------
 

@@ -48,7 +48,9 @@ xwckc CKC AVSS cparasitic c=5f
 
 * sequencer
 aclkin [CLK RST_N TEST COMP] [dclk drst_n dtest dcomp] seq_in
-.model seq_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p)
+* One threshold at VDD/2: the unknown band between two thresholds stalled the
+* transient whenever COMP crossed it at a comparator decision (timestep too small).
+.model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)
 
 aseq [dclk drst_n dtest dcomp]
 + [dcode4 dcode3 dcode2 dcode1 dcode0 dvalid diso dcha dchb
