@@ -67,9 +67,13 @@ the schematic.
      - A channel of about 240 devices runs at about 15 CPU-s per simulated µs,
        not 6, so the planned transients would take 42 minutes on 8 cores.
      - serious
-     - Transients total about 700 µs, no run over 86 µs, and benches save
-       only the nodes that they measure.
-     - ``make typ`` prints CPU-s per µs; the CI log gives each run's time
+     - Transients total about 800 µs, no run over 86 µs, and benches save
+       only the nodes that they measure. The channel has grown to about 350
+       devices and runs at 18 to 24 CPU-s per µs (function bench at tt on the
+       schematic, alone and with eight runs in parallel), so a whole run takes
+       about 45 minutes on 8 cores, over the aim of 30.
+     - ``make typ`` prints CPU-s per µs; each run's log gives its analysis
+       time
    * - C1
      - An input common mode of +20 mV raises X by about 10.7 mV in the
        windows, the NMOS devices draw 35 % more, and the CMFB raises the tail.
