@@ -24,15 +24,25 @@ xds1n dlm dls AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, squares the dela
 xds1p dlm dls VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 xds2n dl dlm AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the XOR and xdi
 xds2p dl dlm VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
-xdi_n dl_n dl AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, mux select
-xdi_p dl_n dl VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum, mux select
+xdi_n dl_n dl AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, XOR input
+xdi_p dl_n dl VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum, XOR input
 
 * edge detector
-* pulse = ck xor dl, high from each CKC edge until the delayed copy catches up
-xmx1_n ck_b dl pulse AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum transmission gate
-xmx1_p ck_b dl_n pulse VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum transmission gate
-xmx2_n ck dl_n pulse AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum transmission gate
-xmx2_p ck dl pulse VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum transmission gate
+* pulse = ck xor dl, high from each CKC edge until the delayed copy catches up.
+* Static NAND gates, because a transmission-gate XOR driving pulse stalled the
+* channel transients (timestep too small) as pulse fell.
+xna1p na1 ck VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
+xna1q na1 dl_n VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
+xna1n na1 ck na1s AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
+xna1m na1s dl_n AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
+xna2p na2 ck_b VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
+xna2q na2 dl VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
+xna2n na2 ck_b na2s AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
+xna2m na2s dl AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
+xna3p pulse na1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
+xna3q pulse na2 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
+xna3n pulse na1 na3s AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
+xna3m na3s na2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
 xev_n eval pulse AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ drives the tail and four reset gates
 xev_p eval pulse VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ drives the tail and four reset gates
 
@@ -86,6 +96,8 @@ xwdls dls AVSS cparasitic c=0.5f
 xwdlm dlm AVSS cparasitic c=0.5f
 xwdl_n dl_n AVSS cparasitic c=0.5f
 xwpulse pulse AVSS cparasitic c=0.5f
+xwna1 na1 AVSS cparasitic c=0.5f
+xwna2 na2 AVSS cparasitic c=0.5f
 xweval eval AVSS cparasitic c=0.5f
 xwtail tail AVSS cparasitic c=0.5f
 xwdp dp AVSS cparasitic c=0.5f

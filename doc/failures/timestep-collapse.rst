@@ -17,9 +17,16 @@ every node (rshunt), 0.5 fF wire loads on the comparator's inner nodes, a
 2 ns step limit and a squared-up delayed edge in the comparator each moved the
 failure to another decision but did not remove it.
 
-Fix: the bridge has one threshold at VDD/2, as a CMOS input has. The function
-bench at ff_hot then ran through 9.17 µs, where it had stopped. One run still
-stopped the same way afterwards (offset at ss_cold with mismatch sample 6, a
-run that the configuration does not ask for), so the cause is not wholly
-removed. The shunts, wire loads and the squared-up edge stay, since they do no
-harm and the wire loads are realistic.
+The bridge was given one threshold at VDD/2, as a CMOS input has, and the
+function bench at ff_hot then ran through 9.17 µs, where it had stopped. The
+next whole run still stopped twice, at function tt (21.35 µs, with the
+solver's trouble at the comparator's inverted clock ck_b, which fed the
+transmission-gate XOR) and at gain ss_cold (12.74 µs).
+
+Fix: the comparator's edge detector is now a static NAND XOR, so no gate
+output is ever shorted to another through a half-open transmission gate. The
+comparator still decides 3 mV in 37 ns at ss_cold and draws 0.41 µW at tt
+(`comparator` bench), and the `sar` bench makes every decision right at all
+three corners. The one threshold, the shunts, the wire loads and the
+squared-up edge stay, since they do no harm and the wire loads are realistic.
+The whole run after this change is the check that the cause is gone.

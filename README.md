@@ -8,9 +8,9 @@ capacitor ratio and a large stimulation artifact stays in range. The loop runs
 at 1 MHz from an 8 MHz clock and gives one 5-bit code a period.
 
 ```
- INP ─10k─┐ input chopper    XP ┌────┐ output chopper ┌──────────┐ LOP ┌───────┐   ┌──────┐
+ INP ─────┐ input chopper    XP ┌────┐ output chopper ┌──────────┐ LOP ┌───────┐   ┌──────┐
           ├─[CHA/CHB/ISO]─CAC─┬─┤ Gm ├─[OCA/OCB/dump]─┤ cascoded ├──┬──┤  SAR  ├───┤ comp ├──► COMP
- INN ─10k─┘                   │ │    │                │ integr.  │  │  │ array │   └──────┘
+ INN ─────┘                   │ │    │                │ integr.  │  │  │ array │   └──────┘
                CT (test) ─────┤ └─┬──┘                └──────────┘  │  └───┬───┘
                CDAC (5 bit) ──┤   │ AZ, SC-CMFB ◄──────── LOP/LON ──┘      │ SBP/SBN
                      ▲        │   │                                         │
@@ -18,8 +18,14 @@ at 1 MHz from an 8 MHz clock and gives one 5-bit code a period.
                                           CODE[4:0], CODE_VALID once a period
 ```
 
-The design is described in [doc/channel.rst](doc/channel.rst), and the
-review of its plan in [doc/design_review.rst](doc/design_review.rst).
+The design is described in [doc/channel.rst](doc/channel.rst), the review of
+its plan in [doc/design_review.rst](doc/design_review.rst), and each design
+failure met on the way in [doc/failures/](doc/failures/).
+
+Every block is a first cut in transistors (sg13_lv MOS and cap_cmim) and
+nothing is drawn yet. The real-number model, the drawn input array, the
+accumulator and the OpenROAD flow of the logic come later; `signoff/pending`
+lists them with every figure that is not met yet.
 
 ## Results
 
