@@ -23,10 +23,16 @@ next whole run still stopped twice, at function tt (21.35 µs, with the
 solver's trouble at the comparator's inverted clock ck_b, which fed the
 transmission-gate XOR) and at gain ss_cold (12.74 µs).
 
-Fix: the comparator's edge detector is now a static NAND XOR, so no gate
-output is ever shorted to another through a half-open transmission gate. The
+The comparator's edge detector was then made a static NAND XOR, so that no
+gate output is shorted to another through a half-open transmission gate. The
 comparator still decides 3 mV in 37 ns at ss_cold and draws 0.41 µW at tt
 (`comparator` bench), and the `sar` bench makes every decision right at all
 three corners. The one threshold, the shunts, the wire loads and the
 squared-up edge stay, since they do no harm and the wire loads are realistic.
-The whole run after this change is the check that the cause is gone.
+The whole run after this change still stopped at offset ss_cold (16.67 µs,
+trouble with node vref) and function ff_hot (29.23 µs), so the cause is not
+found. Repeated alone, the offset run stopped at exactly the same time, so the
+stops are deterministic. With a 1.35 pF decoupling capacitor on VREF inside
+the IP the same offset run went through 17.5 µs. That capacitor is not in the
+design yet, because the whole run could not be repeated with it, and the rows
+that stop stay in `signoff/pending`.
