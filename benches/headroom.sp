@@ -1,5 +1,8 @@
 gm headroom and output resistance in the window-A connection
 
+* gear: the operating point at ff_hot falls back to a transient one, which
+* trapezoidal integration does not finish
+.option method=gear
 .param ibref=ibias
 vdda vdda 0 {vdd}
 vvcm vcm 0 {vcm}

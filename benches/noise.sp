@@ -1,5 +1,8 @@
 unchopped Gm noise at 1 MHz, referred to the channel input
 
+* gear: the operating point at ff_hot falls back to a transient one, which
+* trapezoidal integration does not finish
+.option method=gear
 .param ibref=ibias
 vdda vdda 0 {vdd}
 vvcm vcm 0 {vcm}

@@ -1,5 +1,8 @@
 gm auto-zero loop and common-mode loop, AC loop gain with the loops broken by L and C
 
+* gear: the operating point at ff_hot falls back to a transient one, which
+* trapezoidal integration does not finish
+.option method=gear
 .param ibref=ibias
 .param cbig=1 lbig=1e6
 vdda vdda 0 {vdd}

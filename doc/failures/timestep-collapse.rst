@@ -29,10 +29,16 @@ comparator still decides 3 mV in 37 ns at ss_cold and draws 0.41 µW at tt
 (`comparator` bench), and the `sar` bench makes every decision right at all
 three corners. The one threshold, the shunts, the wire loads and the
 squared-up edge stay, since they do no harm and the wire loads are realistic.
-The whole run after this change still stopped at offset ss_cold (16.67 µs,
-trouble with node vref) and function ff_hot (29.23 µs), so the cause is not
-found. Repeated alone, the offset run stopped at exactly the same time, so the
-stops are deterministic. With a 1.35 pF decoupling capacitor on VREF inside
-the IP the same offset run went through 17.5 µs. That capacitor is not in the
-design yet, because the whole run could not be repeated with it, and the rows
-that stop stay in `signoff/pending`.
+The whole run after this change still stopped, now at function ff_hot, gain
+ss_cold and ff_hot, offset ss_cold, two offset mismatch samples and recovery
+tt, again just as a decision began. Repeated alone, the offset run stopped at
+exactly the same time, so the stops are deterministic. A looser truncation
+tolerance (trtol = 50) stopped at the same point, so it is the Newton
+iteration that fails, not the step control.
+
+Fix: the channel benches integrate with the trapezoidal rule. The recovery
+run at tt then went through the point where gear had stopped, with fewer time
+points. The block benches that had been checked with gear keep it in their
+own decks. A 1.35 pF decoupling capacitor on VREF inside the IP also let the
+stalled offset run at ss_cold through, and is a candidate for the design, but
+it is not in it yet.
