@@ -5,8 +5,8 @@
 * the common mode steps just after a sample instant (h = 0 at 4.53 us + n us)
 * the supply ramps up, so the operating point is found with every latch unpowered
 vvdda vdda 0 pwl(0 0 0.05u 0 0.35u {vdd})
-vinp inp_src 0 pwl(0 {vcmin+vin/2} 13.6u {vcmin+vin/2} 13.601u {-vcmin+vin/2})
-vinn inn_src 0 pwl(0 {vcmin-vin/2} 13.6u {vcmin-vin/2} 13.601u {-vcmin-vin/2})
+vinp inp_src 0 pwl(0 {vcmin+vin/2} 17.6u {vcmin+vin/2} 17.601u {-vcmin+vin/2})
+vinn inn_src 0 pwl(0 {vcmin-vin/2} 17.6u {vcmin-vin/2} 17.601u {-vcmin-vin/2})
 vrstn rstn_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vtest test_src 0 0
 
@@ -15,12 +15,12 @@ set wr_singlescale
 set wr_vecnames
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(code_valid) v(xchan.smp)
 + v(inp_src) v(inn_src) v(test) v(xchan.lop) v(xchan.lon) v(vcm_src)
-tran 62.5n 26.6u
+tran 62.5n 30.6u
 
 * LOP/LON common mode over the last period at each input common mode
 let common_mode = (v(xchan.lop) + v(xchan.lon))/2 - v(vcm_src)
-meas tran cm_high avg common_mode from=12.5u to=13.5u
-meas tran cm_low avg common_mode from=25.5u to=26.5u
+meas tran cm_high avg common_mode from=16.5u to=17.5u
+meas tran cm_low avg common_mode from=29.5u to=30.5u
 echo "$&cm_high" > drift.dat
 echo "$&cm_low" >> drift.dat
 
