@@ -83,7 +83,9 @@ the schematic.
      - The tail is split: in auto-zero and while parked it comes from the
        replica (gate at VTREP), and only in the windows from the CMFB.
      - ``common_mode`` bench: +20 mV at +20 mV and then -20 mV input common
-       mode, rows ``input_common_mode`` and ``input_common_mode_drift``
+       mode, rows ``input_common_mode`` and ``input_common_mode_drift`` (0.1
+       LSB and 20.1 mV at ss_cold, 0 LSB and 22.8 mV at ff_hot, run alone on
+       the schematic; the run at tt stops in ngspice and is pending)
    * - C2
      - CMFB capacitors set only at reset leave the tail gate floating, and
        leakage at 85 °C would move LOP/LON out of VCM ± 0.1 V within
@@ -91,8 +93,9 @@ the schematic.
      - serious
      - Separate refresh capacitors are precharged to VCM and VTREP in every
        auto-zero and connected across the CMFB capacitors while SMP is high.
-     - ``gm_loop`` bench: a common-mode kick of about 50 mV returns to VCM,
-       rows ``cm_refresh`` and ``cm_kick``
+     - ``gm_loop`` bench: a common-mode kick of 46 to 56 mV leaves 6 to
+       9.5 mV ten periods later at the three corners (schematic, the whole
+       run of the README), rows ``cm_refresh`` and ``cm_kick``
    * - C3
      - X settles to 0.1 % in 90 to 101 ns after an input-side transition,
        beyond the 62.5 ns blank, because the 10 kOhm source sees about
