@@ -22,8 +22,9 @@ VXDC XDC 0 0.35
 RXP XP XDC 1T
 RXN XN XDC 1T
 
-XARRAY INP INN XP XN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN CHA CHB ISO
-+ VDDA 0 input_array
+XARRAY INP INN XP XN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN GA GB GI
++ 0 input_array
+XINDRV CHA CHB ISO GA GB GI VDDA 0 input_driver
 XDRIVER DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN BP4 BP3 BP2 BP1 BP0 BN4 BN3
 + BN2 BN1 BN0 TBP TBN VREF VDDA 0 dac_driver
 

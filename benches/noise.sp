@@ -29,7 +29,8 @@ vsmp smp 0 0
 vsmpb smpb 0 {vdd}
 vrst rst 0 0
 
-xin inp inn xp xn vref vref vref vref vref 0 0 0 0 0 0 0 cha chb iso vdda 0 input_array
+xin inp inn xp xn vref vref vref vref vref 0 0 0 0 0 0 0 ga gb gi 0 input_array
+xindrv cha chb iso ga gb gi vdda 0 input_driver
 xbias ibias vtrep vbp vcp vcn vdmp vdda 0 bias
 xgm xp xn lop lon spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdda 0 gm
 xlf spp spn snp snn lop lon rst vcp vcn vcm vdda 0 loop_filter

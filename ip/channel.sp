@@ -9,7 +9,8 @@
 
 * input side
 xinput INP INN XP XN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN
-+ CHA CHB ISO VDDA AVSS input_array
++ GA GB GI AVSS input_array
+xindrv CHA CHB ISO GA GB GI VDDA AVSS input_driver
 xdac DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN
 + BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN VREF VDDA AVSS dac_driver
 
