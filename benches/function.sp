@@ -14,7 +14,7 @@ set wr_vecnames
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(code_valid) v(xchan.smp)
 + v(inp_src) v(inn_src) v(test) v(vref) v(vdda) i(vvdda) i(vrefs)
 + v(xchan.lop) v(xchan.lon) v(xchan.oca) v(vcm_src)
-tran 62.5n 42u
+tran 62.5n 42u 0 2n
 rusage time
 let supply_power = -v(vdda)*i(vvdda) - v(vref)*i(vrefs)
 meas tran average_power avg supply_power from=12u to=42u

@@ -58,7 +58,11 @@ aseq [dclk drst_n dtest dcomp]
 +  ddp4 ddp3 ddp2 ddp1 ddp0 dtp dtn
 +  daz doca docb dsmp drst dsbp3 dsbp2 dsbp1 dsbp0 dsbn3 dsbn2 dsbn1 dsbn0 dckc]
 + null sequencer
-.model sequencer d_cosim simulation="$ROOT/build/sequencer_ngspice.so"
+* The outputs follow a CLK edge after 3 ns, the clock-to-output delay of a kit
+* flip-flop and its line buffer at 1.08 V with margin. d_cosim cuts the analog
+* step whenever the logic runs ahead by more than this delay, so every channel
+* transient keeps its step limit below it (2 ns).
+.model sequencer d_cosim simulation="$ROOT/build/sequencer_ngspice.so" delay=3n
 
 * DN is the complement of DP in every state of the sequencer
 adn4 ddp4 ddn4 seq_not
