@@ -3,8 +3,11 @@ SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 IN ?= +20mV
+CORE := $(BUILD)/core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 
-.PHONY: all sequencer typ test unit logic-check logic-bench signoff clean
+.PHONY: all sequencer core core-layout typ test unit logic-check logic-bench signoff clean
 
 all: sequencer
 
@@ -17,6 +20,43 @@ $(BUILD)/sequencer_ngspice.so: rtl/sequencer_ngspice.v rtl/sequencer.sv
 	  ngspice vlnggen ../../rtl/sequencer_ngspice.v ../../rtl/sequencer.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $(BUILD)/vlnggen/sequencer_ngspice.so || { cat $(BUILD)/vlnggen/vlnggen.log; exit 1; }
 	cp $(BUILD)/vlnggen/sequencer_ngspice.so $@
+
+# the drawn input array: layout, LVS against the schematic, C-only extraction, picture
+core: $(CORE)/lvs.ok $(BUILD)/extracted/input_array.spice doc/input_array.png
+
+core-layout: $(CORE)/input_array.gds
+
+# Magic keeps going after a Tcl error, so the GDS is removed first and must reappear
+$(CORE)/input_array.gds: layout/input_array.tcl
+	mkdir -p $(CORE)
+	rm -f $@
+	cd $(CORE) && $(MAGIC) ../../layout/input_array.tcl > draw.log 2>&1 < /dev/null || { cat draw.log; exit 1; }
+	test -f $@ || { cat $(CORE)/draw.log; exit 1; }
+
+$(CORE)/input_array.lvs.spice: $(CORE)/input_array.gds layout/extract.tcl
+	rm -f $@
+	cd $(CORE) && $(MAGIC) ../../layout/extract.tcl > extract.log 2>&1 < /dev/null || { cat extract.log; exit 1; }
+	test -f $@ || { cat $(CORE)/extract.log; exit 1; }
+
+# Magic's own C extraction with the kit's tech file counts the plate overlap of
+# every cap_cmim again as a wiring capacitor (98 fF beside a 21 fF unit), so the
+# capacitance comes from the extraction that signoff simulates.
+$(BUILD)/extracted/input_array.spice: $(CORE)/input_array.gds
+	signoff extract signoff/input_array.toml input_array
+
+# Netgen reads an inline $ comment as a node, and keeps dummies with both
+# plates on AVSS, so both are taken out of its copies first.
+$(CORE)/lvs.ok: $(CORE)/input_array.lvs.spice ip/input_array.sp
+	rm -f $@
+	sed 's/[[:space:]]\$$ .*//' ip/input_array.sp > $(CORE)/schematic.spice
+	awk '!($$4 == "cap_cmim" && $$2 == $$3)' $(CORE)/input_array.lvs.spice > $(CORE)/layout.spice
+	cd $(CORE) && netgen -batch lvs "layout.spice input_array" "schematic.spice input_array" \
+	  $(NETGEN_SETUP) lvs.report > netgen.log 2>&1 || { cat netgen.log; exit 1; }
+	grep -q 'Circuits match uniquely' $(CORE)/lvs.report || { tail -n 40 $(CORE)/lvs.report; exit 1; }
+	touch $@
+
+doc/input_array.png: $(CORE)/input_array.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 800
 
 typ: sequencer
 	tclsh scripts/typ.tcl $(IN)
@@ -57,7 +97,7 @@ signoff: sequencer
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	done; exit $$status
 
-test: sequencer unit signoff
+test: sequencer core unit signoff
 
 clean:
 	rm -rf $(BUILD)
