@@ -74,13 +74,18 @@ Most rows that read "not measured" are runs that ngspice stopped with "timestep 
 ## Use
 
     make typ IN=+20mV    # whole channel at typical on the schematic: mean code of 32 loop samples
+    make core            # draws the input array, checks it with netgen and extracts it
     make test            # builds everything and runs signoff on every configuration in signoff/
 
 `make typ` prints the mean code over 32 valid loop samples, the ideal code,
 that the figure comes from the schematic, and the CPU seconds per simulated
 microsecond. IN defaults to +20mV.
 
-`make test` builds the sequencer for ngspice, runs the unit tests of the
+`make core` writes the layout of the input array to `build/core/`, compares
+it with `ip/input_array.sp` and leaves the extracted netlist in
+`build/extracted/`. It also renews the picture `doc/input_array.png`.
+
+`make test` builds the sequencer for ngspice and the input array, runs the unit tests of the
 measurement scripts and the sequencer bench, and then `signoff run` on each
 configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
 
@@ -95,6 +100,8 @@ The project needs these tools, which the machine image provides:
 | Verilator | the sequencer in ngspice (`ngspice vlnggen`) and its own bench |
 | Tcl 8.6 with tcltest | the measurement scripts and their tests |
 | IHP SG13G2 PDK | in `$PDK_ROOT/ihp-sg13g2` |
+| Magic and netgen | the input array's layout, its extraction and its LVS (`make core`) |
+| KLayout's Python module | the layout picture, through `$PYTHON_EXE` |
 
 `.ci/run` installs the Debian packages that it uses and calls `make test`.
 
@@ -108,4 +115,5 @@ The project needs these tools, which the machine image provides:
 | `scripts/` | Tcl measurement code and `make typ` |
 | `signoff/` | the configuration, the locked rows (`channel.limits.toml`) and the pending list |
 | `tests/` | tcltest files, the sequencer bench, test cases and planted faults |
+| `layout/` | the Magic script that draws the input array, its LVS extraction and the picture script |
 | `doc/` | design notes, the design review and notes on design failures |
