@@ -8,7 +8,7 @@ CORE := $(BUILD)/core
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 
-.PHONY: all sequencer core core-layout typ test unit logic-check logic-bench signoff clean
+.PHONY: all sequencer core core-layout typ testmode corners crossings test unit logic-check logic-bench signoff clean
 
 all: sequencer
 
@@ -59,8 +59,18 @@ $(CORE)/lvs.ok: $(CORE)/input_array.lvs.spice ip/input_array.sp
 doc/input_array.png: $(CORE)/input_array.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ 800
 
-typ: sequencer
+typ: sequencer core
 	tclsh scripts/typ.tcl $(IN)
+
+testmode: sequencer core
+	tclsh scripts/testmode.tcl
+
+# every corner, crossing and mismatch sample, recorded in doc/corners-DATE.rst
+corners: sequencer core
+	tclsh scripts/corners.tcl
+
+crossings: sequencer core
+	tclsh scripts/corners.tcl crossings
 
 unit: logic-check
 	tclsh tests/all.tcl

@@ -26,8 +26,9 @@ xsar LOP LON TOPP TOPN SMP SBP3 SBP2 SBP1 SBP0 SBN3 SBN2 SBN1 SBN0
 xcomp TOPP TOPN CKC COMP VDDA AVSS comparator
 
 * wire loads
-xwxp XP AVSS cparasitic c=12f
-xwxn XN AVSS cparasitic c=12f
+* X from the drawn array's buses to the Gm gates, about 40 um of Metal3
+xwxp XP AVSS cparasitic c=4f
+xwxn XN AVSS cparasitic c=4f
 xwlop LOP AVSS cparasitic c=25f
 xwlon LON AVSS cparasitic c=25f
 xwtopp TOPP AVSS cparasitic c=8f
