@@ -92,8 +92,9 @@ if {!$only_crossings} {
         lassign [run_signoff [list run $config]] failed output
         incr failures $failed
         set text $output
-        if {[file exists spec/table.md]} {
-            append text \n\n [read_file spec/table.md]
+        set table build/signoff/[file rootname [file tail $config]]/spec/table.md
+        if {[file exists $table]} {
+            append text \n\n [read_file $table]
         }
         lappend sections "Locked corners and mismatch: $config" $text
     }
