@@ -25,8 +25,8 @@ RXN XN XDC 1T
 XARRAY INP INN XP XN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN GA GB GI
 + 0 input_array
 XINDRV CHA CHB ISO GA GB GI VDDA 0 input_driver
-XDRIVER DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN BP4 BP3 BP2 BP1 BP0 BN4 BN3
-+ BN2 BN1 BN0 TBP TBN VREF VDDA 0 dac_driver
+XDRIVER DP4 DP3 DP2 DP1 DP0 TP TN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0
++ TBP TBN VREF VDDA 0 dac_driver
 
 * sequencer controls, 1 ns edges through 1 kOhm
 * Codes (window A, window B) per period: (15, 16) to start, then (13, 18),
@@ -43,16 +43,6 @@ VDP1 DP1S 0 pwl(0n 0 1375n 0 1376n {vdd} 2000n {vdd} 2001n 0 2375n 0 2376n {vdd}
 RDP1 DP1S DP1 1k
 VDP0 DP0S 0 pwl(0n 0 4375n 0 4376n {vdd} 5000n {vdd} 5001n 0)
 RDP0 DP0S DP0 1k
-VDN4 DN4S 0 pwl(0n 0 2375n 0 2376n {vdd} 2687.5n {vdd} 2688.5n 0 3687.5n 0 3688.5n {vdd} 4000n {vdd} 4001n 0)
-RDN4 DN4S DN4 1k
-VDN3 DN3S 0 pwl(0n {vdd} 2687.5n {vdd} 2688.5n 0 3000n 0 3001n {vdd} 3375n {vdd} 3376n 0 3687.5n 0 3688.5n {vdd} 4375n {vdd} 4376n 0 5000n 0 5001n {vdd})
-RDN3 DN3S DN3 1k
-VDN2 DN2S 0 pwl(0n {vdd} 2375n {vdd} 2376n 0 3000n 0 3001n {vdd} 3375n {vdd} 3376n 0 4000n 0 4001n {vdd} 4375n {vdd} 4376n 0 5000n 0 5001n {vdd})
-RDN2 DN2S DN2 1k
-VDN1 DN1S 0 pwl(0n {vdd} 1375n {vdd} 1376n 0 2000n 0 2001n {vdd} 2375n {vdd} 2376n 0 3000n 0 3001n {vdd} 3375n {vdd} 3376n 0 4000n 0 4001n {vdd} 4375n {vdd} 4376n 0 5000n 0 5001n {vdd})
-RDN1 DN1S DN1 1k
-VDN0 DN0S 0 pwl(0n {vdd} 4375n {vdd} 4376n 0 5000n 0 5001n {vdd})
-RDN0 DN0S DN0 1k
 VTP TPS 0 pwl(0n 0)
 RTP TPS TP 1k
 VTN TNS 0 pwl(0n 0)

@@ -25,8 +25,8 @@ RXN XN XDC 1T
 XARRAY INP INN XP XN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN GA GB GI
 + 0 input_array
 XINDRV CHA CHB ISO GA GB GI VDDA 0 input_driver
-XDRIVER DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN BP4 BP3 BP2 BP1 BP0 BN4 BN3
-+ BN2 BN1 BN0 TBP TBN VREF VDDA 0 dac_driver
+XDRIVER DP4 DP3 DP2 DP1 DP0 TP TN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0
++ TBP TBN VREF VDDA 0 dac_driver
 
 * DAC bits, 1 ns edges through 1 kOhm
 * Code 0 in both windows with the test capacitors toggling as in test mode
@@ -42,16 +42,6 @@ VDP1 DP1S 0 pwl(0n 0 375n 0 376n {vdd} 687.5n {vdd} 688.5n 0 1375n 0 1376n {vdd}
 RDP1 DP1S DP1 1k
 VDP0 DP0S 0 pwl(0n 0 375n 0 376n {vdd} 687.5n {vdd} 688.5n 0 1375n 0 1376n {vdd} 1687.5n {vdd} 1688.5n 0)
 RDP0 DP0S DP0 1k
-VDN4 DN4S 0 pwl(0n 0 687.5n 0 688.5n {vdd} 1000n {vdd} 1001n 0 1687.5n 0 1688.5n {vdd} 2000n {vdd} 2001n 0)
-RDN4 DN4S DN4 1k
-VDN3 DN3S 0 pwl(0n {vdd} 375n {vdd} 376n 0 687.5n 0 688.5n {vdd} 1375n {vdd} 1376n 0 1687.5n 0 1688.5n {vdd})
-RDN3 DN3S DN3 1k
-VDN2 DN2S 0 pwl(0n {vdd} 375n {vdd} 376n 0 687.5n 0 688.5n {vdd} 1375n {vdd} 1376n 0 1687.5n 0 1688.5n {vdd})
-RDN2 DN2S DN2 1k
-VDN1 DN1S 0 pwl(0n {vdd} 375n {vdd} 376n 0 687.5n 0 688.5n {vdd} 1375n {vdd} 1376n 0 1687.5n 0 1688.5n {vdd})
-RDN1 DN1S DN1 1k
-VDN0 DN0S 0 pwl(0n {vdd} 375n {vdd} 376n 0 687.5n 0 688.5n {vdd} 1375n {vdd} 1376n 0 1687.5n 0 1688.5n {vdd})
-RDN0 DN0S DN0 1k
 VTP TPS 0 pwl(0n 0 375n 0 376n {vdd} 687.5n {vdd} 688.5n 0 1375n 0 1376n {vdd} 1687.5n {vdd} 1688.5n 0)
 RTP TPS TP 1k
 VTN TNS 0 pwl(0n 0 687.5n 0 688.5n {vdd} 1000n {vdd} 1001n 0 1687.5n 0 1688.5n {vdd} 2000n {vdd} 2001n 0)

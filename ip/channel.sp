@@ -11,8 +11,8 @@
 xinput INP INN XP XN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN
 + GA GB GI AVSS input_array
 xindrv CHA CHB ISO GA GB GI VDDA AVSS input_driver
-xdac DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN
-+ BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN VREF VDDA AVSS dac_driver
+xdac DP4 DP3 DP2 DP1 DP0 TP TN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0
++ TBP TBN VREF VDDA AVSS dac_driver
 
 * Gm, integrator and bias
 xgm XP XN LOP LON SPP SPN SNP SNN AZ OCA OCB SMP RST VTREP VBP VDMP VCM
@@ -60,20 +60,12 @@ aseq [dclk drst_n dtest dcomp]
 + null sequencer
 .model sequencer d_cosim simulation="$ROOT/build/sequencer_ngspice.so"
 
-* DN is the complement of DP in every state of the sequencer
-adn4 ddp4 ddn4 seq_not
-adn3 ddp3 ddn3 seq_not
-adn2 ddp2 ddn2 seq_not
-adn1 ddp1 ddn1 seq_not
-adn0 ddp0 ddn0 seq_not
-.model seq_not d_inverter(rise_delay=100p fall_delay=100p)
-
 aseqout
 + [dcode4 dcode3 dcode2 dcode1 dcode0 dvalid diso dcha dchb
-+  ddp4 ddp3 ddp2 ddp1 ddp0 ddn4 ddn3 ddn2 ddn1 ddn0 dtp dtn
++  ddp4 ddp3 ddp2 ddp1 ddp0 dtp dtn
 +  daz doca docb dsmp drst dsbp3 dsbp2 dsbp1 dsbp0 dsbn3 dsbn2 dsbn1 dsbn0 dckc]
 + [CODE4 CODE3 CODE2 CODE1 CODE0 CODE_VALID ISO CHA CHB
-+  DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN
++  DP4 DP3 DP2 DP1 DP0 TP TN
 +  AZ OCA OCB SMP RST SBP3 SBP2 SBP1 SBP0 SBN3 SBN2 SBN1 SBN0 CKC] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
 

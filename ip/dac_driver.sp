@@ -22,23 +22,36 @@ XSR VREF GR PLATE AVSS sg13_lv_nmos w=wsw l=0.13u $ width set by the plate's uni
 XSG PLATE GG AVSS AVSS sg13_lv_nmos w=wsw l=0.13u $ as the VREF switch
 .ends plate_driver
 
-.subckt dac_driver DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN BP4 BP3 BP2
-+ BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN VREF VDDA AVSS
+* The N plate of a DAC bit is always the complement of its P plate, so one
+* gate pair serves both: GR puts the P plate at VREF and the N plate at AVSS,
+* GG the other way round. Break-before-make holds on each plate as above.
+.subckt bit_driver BIT PLATEP PLATEN VREF VDDA AVSS wsw=0.15u
+XBP DB BIT VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ input buffer, twice the NMOS
+XBN DB BIT AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ input buffer, minimum
+XRP GR DB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: GR rises after GG has fallen
+XRN GR DB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ two switches off fast
+XGP1 GM BIT VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ two-high stack, GG rise in about 1 ns
+XGP2 GG GR GM VDDA sg13_lv_pmos w=0.3u l=0.13u $ two-high stack, GG rise in about 1 ns
+XGN1 GG BIT AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ AVSS switch off one gate after the bit
+XGN2 GG GR AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, holds GG low while GR is high
+XSRP VREF GR PLATEP AVSS sg13_lv_nmos w=wsw l=0.13u $ width set by the plate's units
+XSGN PLATEN GR AVSS AVSS sg13_lv_nmos w=wsw l=0.13u $ as XSRP
+XSGP PLATEP GG AVSS AVSS sg13_lv_nmos w=wsw l=0.13u $ as XSRP
+XSRN VREF GG PLATEN AVSS sg13_lv_nmos w=wsw l=0.13u $ as XSRP
+.ends bit_driver
+
+.subckt dac_driver DP4 DP3 DP2 DP1 DP0 TP TN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0
++ TBP TBN VREF VDDA AVSS
 
 * 16-unit plates: 0.3 um switches, about 2 kOhm, 0.1 % in about 10 ns at ss_cold
-XP4 DP4 BP4 VREF VDDA AVSS plate_driver wsw=0.3u
-XN4 DN4 BN4 VREF VDDA AVSS plate_driver wsw=0.3u
+X4 DP4 BP4 BN4 VREF VDDA AVSS bit_driver wsw=0.3u
 XTP TP TBP VREF VDDA AVSS plate_driver wsw=0.3u
 XTN TN TBN VREF VDDA AVSS plate_driver wsw=0.3u
 
 * 8 units and less: minimum switches settle well inside 30 ns
-XP3 DP3 BP3 VREF VDDA AVSS plate_driver wsw=0.15u
-XP2 DP2 BP2 VREF VDDA AVSS plate_driver wsw=0.15u
-XP1 DP1 BP1 VREF VDDA AVSS plate_driver wsw=0.15u
-XP0 DP0 BP0 VREF VDDA AVSS plate_driver wsw=0.15u
-XN3 DN3 BN3 VREF VDDA AVSS plate_driver wsw=0.15u
-XN2 DN2 BN2 VREF VDDA AVSS plate_driver wsw=0.15u
-XN1 DN1 BN1 VREF VDDA AVSS plate_driver wsw=0.15u
-XN0 DN0 BN0 VREF VDDA AVSS plate_driver wsw=0.15u
+X3 DP3 BP3 BN3 VREF VDDA AVSS bit_driver wsw=0.15u
+X2 DP2 BP2 BN2 VREF VDDA AVSS bit_driver wsw=0.15u
+X1 DP1 BP1 BN1 VREF VDDA AVSS bit_driver wsw=0.15u
+X0 DP0 BP0 BN0 VREF VDDA AVSS bit_driver wsw=0.15u
 
 .ends dac_driver
