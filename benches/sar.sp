@@ -7,13 +7,14 @@ vref_src vref_src 0 {vref}
 rref vref_src vref 500
 
 * integrator outputs
-* One input per period, centred between decision levels for a top-plate attenuation of 2 %:
-* differential -70.4, -3, +3, +39.8 and +88.8 mV at common modes
+* One input per period, centred between decision levels for the LSB of 5.97 mV that the
+* bench reads at tt with the channel's top-plate load:
+* differential -68.6, -3, +3, +38.8 and +86.5 mV at common modes
 * from 0.40 to 0.60 V. The sources step at h = 8, after the reconnection of the period before.
-vlop lop_src 0 pwl(0 0.46480
-+ 1000n 0.46480 1001n 0.39850 2000n 0.39850 2001n 0.60150 3000n 0.60150 3001n 0.46990 4000n 0.46990 4001n 0.59440)
-vlon lon_src 0 pwl(0 0.53520
-+ 1000n 0.53520 1001n 0.40150 2000n 0.40150 2001n 0.59850 3000n 0.59850 3001n 0.43010 4000n 0.43010 4001n 0.50560)
+vlop lop_src 0 pwl(0 0.46570
++ 1000n 0.46570 1001n 0.39850 2000n 0.39850 2001n 0.60150 3000n 0.60150 3001n 0.46940 4000n 0.46940 4001n 0.59325)
+vlon lon_src 0 pwl(0 0.53430
++ 1000n 0.53430 1001n 0.40150 2000n 0.40150 2001n 0.59850 3000n 0.59850 3001n 0.43060 4000n 0.43060 4001n 0.50675)
 rlop lop_src lop 20k
 rlon lon_src lon 20k
 cint_p lop 0 2.5p
@@ -63,6 +64,10 @@ vsbn0 sbn0 0 pwl(0 {vdd}
 xarray lop_array lon_array topp topn smp sbp3 sbp2 sbp1 sbp0 sbn3 sbn2 sbn1 sbn0 vref vdda 0 sar_array
 xcomp topp topn ckc comp vdda 0 comparator
 cload comp 0 5f
+
+* the channel's top-plate routing to the comparator
+xwtopp topp 0 cparasitic c=8f
+xwtopn topn 0 cparasitic c=8f
 bvd vd 0 v=v(topp)-v(topn)
 
 .tran 0.1n 5.5u
