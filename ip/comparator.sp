@@ -4,28 +4,26 @@
 * clock input buffer
 xck_n1 ck_b CKC AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, light load on CKC
 xck_p1 ck_b CKC VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum
-xck_n2 ck ck_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the delay and the mux
+xck_n2 ck ck_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the delay line and a NAND
 xck_p2 ck ck_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 
-* delay
-* A starved inverter ramps the delay capacitor, and the stage behind it is long so that the
-* slow ramp draws little crossover current. The starvers sit at the rails and never switch.
-xdl_sp dl_sp AVSS VDDA VDDA sg13_lv_pmos w=0.15u l=8u $ starver, sets the rising delay
-xdl_p dl_b ck dl_sp VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum switch
-xdl_n dl_b ck dl_sn AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum switch
-xdl_sn dl_sn VDDA AVSS AVSS sg13_lv_nmos w=0.15u l=30u $ starver, sets the falling delay
-xdl_c dl_b AVSS cap_cmim w=3.5u l=3.5u $ one array unit, linear delay capacitance
-xdr_n dls dl_b AVSS AVSS sg13_lv_nmos w=0.15u l=1u $ long, limits crossover on the slow ramp
-xdr_p dls dl_b VDDA VDDA sg13_lv_pmos w=0.15u l=1u $ long, limits crossover on the slow ramp
-* The slow ramp is squared up by two minimum inverters before it reaches the XOR.
-* A slow edge on the transmission-gate XOR stalled gear integration in the whole
-* channel (timestep too small) just as eval rose.
-xds1n dlm dls AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, squares the delayed edge
-xds1p dlm dls VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
-xds2n dl dlm AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the XOR and xdi
-xds2p dl dlm VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
-xdi_n dl_n dl AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, XOR input
-xdi_p dl_n dl VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum, XOR input
+* delay line
+* Four long-channel inverters, each loaded by the next one's gates, give about
+* 16 ns at tt. Every node slews a few ns, so no stage turns a slow ramp into a
+* fast edge. A starved stage on a bare capacitor did, and stopped the channel
+* transients (timestep too small) just as the StrongARM fired.
+xd1_n delay1 ck AVSS AVSS sg13_lv_nmos w=0.15u l=6u $ NMOS and PMOS lengths give equal rise and fall
+xd1_p delay1 ck VDDA VDDA sg13_lv_pmos w=0.15u l=1.6u $ as xd1_n
+xd2_n delay2 delay1 AVSS AVSS sg13_lv_nmos w=0.15u l=6u $ as xd1_n
+xd2_p delay2 delay1 VDDA VDDA sg13_lv_pmos w=0.15u l=1.6u $ as xd1_p
+xd3_n delay3 delay2 AVSS AVSS sg13_lv_nmos w=0.15u l=6u $ as xd1_n
+xd3_p delay3 delay2 VDDA VDDA sg13_lv_pmos w=0.15u l=1.6u $ as xd1_p
+xd4_n delay4 delay3 AVSS AVSS sg13_lv_nmos w=0.15u l=6u $ as xd1_n
+xd4_p delay4 delay3 VDDA VDDA sg13_lv_pmos w=0.15u l=1.6u $ as xd1_p
+xdi_n dl_n delay4 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, squares the delayed edge
+xdi_p dl_n delay4 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
+xds_n dl dl_n AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, XOR input
+xds_p dl dl_n VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 
 * edge detector
 * pulse = ck xor dl, high from each CKC edge until the delayed copy catches up.
@@ -84,31 +82,30 @@ xout_n OUT qb AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, 5 fF load
 xout_p OUT qb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 
 * estimated wire loads
-* Every inner node gets 0.5 fF. Without them the fast regeneration next to the
-* slow starved delay stalled gear integration in the whole channel (timestep too small).
-xwck_b ck_b AVSS cparasitic c=0.5f
-xwck ck AVSS cparasitic c=0.5f
-xwdl_sp dl_sp AVSS cparasitic c=0.5f
-xwdl_b dl_b AVSS cparasitic c=0.5f
-xwdl_sn dl_sn AVSS cparasitic c=0.5f
-xwdl dl AVSS cparasitic c=0.5f
-xwdls dls AVSS cparasitic c=0.5f
-xwdlm dlm AVSS cparasitic c=0.5f
-xwdl_n dl_n AVSS cparasitic c=0.5f
-xwpulse pulse AVSS cparasitic c=0.5f
-xwna1 na1 AVSS cparasitic c=0.5f
-xwna2 na2 AVSS cparasitic c=0.5f
-xweval eval AVSS cparasitic c=0.5f
-xwtail tail AVSS cparasitic c=0.5f
-xwdp dp AVSS cparasitic c=0.5f
-xwdn dn AVSS cparasitic c=0.5f
-xwop op AVSS cparasitic c=0.5f
-xwon on AVSS cparasitic c=0.5f
-xwopb opb AVSS cparasitic c=0.5f
-xwonb onb AVSS cparasitic c=0.5f
-xwq q AVSS cparasitic c=0.5f
-xwqb qb AVSS cparasitic c=0.5f
-xwq_s q_s AVSS cparasitic c=0.5f
-xwqb_s qb_s AVSS cparasitic c=0.5f
+* Metal1 with its neighbours at minimum spacing comes to about 0.14 fF/um in the
+* kit's extraction rules (area, fringe and side coupling). Gates and junctions
+* are in the device models. The series nodes of the NAND and NOR stacks are
+* shared diffusion with no wire.
+xwck_b ck_b AVSS cparasitic c=1.2f $ 8 um, to the ck inverter and a NAND
+xwck ck AVSS cparasitic c=1.7f $ 12 um, along the first delay stage to a NAND
+xwdelay1 delay1 AVSS cparasitic c=1.1f $ 8 um, beside the long gates of the next stage
+xwdelay2 delay2 AVSS cparasitic c=1.1f $ 8 um
+xwdelay3 delay3 AVSS cparasitic c=1.1f $ 8 um
+xwdelay4 delay4 AVSS cparasitic c=0.6f $ 4 um, to one minimum inverter
+xwdl_n dl_n AVSS cparasitic c=1.1f $ 8 um, to a NAND and an inverter
+xwdl dl AVSS cparasitic c=1.1f $ 8 um, to a NAND
+xwna1 na1 AVSS cparasitic c=0.6f $ 4 um, NAND to NAND
+xwna2 na2 AVSS cparasitic c=0.6f $ 4 um
+xwpulse pulse AVSS cparasitic c=0.4f $ 3 um, NAND to the eval inverter
+xweval eval AVSS cparasitic c=2f $ 14 um, across the StrongARM to the tail and four reset gates
+xwtail tail AVSS cparasitic c=0.3f $ 2 um, tail to the pair
+xwdp dp AVSS cparasitic c=0.4f $ 3 um, pair to latch and reset
+xwdn dn AVSS cparasitic c=0.4f $ 3 um
+xwop op AVSS cparasitic c=1.1f $ 8 um, cross-coupled pair, reset and output inverter
+xwon on AVSS cparasitic c=1.1f $ 8 um
+xwopb opb AVSS cparasitic c=0.7f $ 5 um, to the NOR latch
+xwonb onb AVSS cparasitic c=0.7f $ 5 um
+xwq q AVSS cparasitic c=0.8f $ 6 um, cross-coupled NOR
+xwqb qb AVSS cparasitic c=1.1f $ 8 um, cross-coupled NOR and output inverter
 
 .ends comparator
