@@ -82,30 +82,31 @@ xout_n OUT qb AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, 5 fF load
 xout_p OUT qb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 
 * estimated wire loads
-* Metal1 with its neighbours at minimum spacing comes to about 0.14 fF/um in the
-* kit's extraction rules (area, fringe and side coupling). Gates and junctions
-* are in the device models. The series nodes of the NAND and NOR stacks are
-* shared diffusion with no wire.
-xwck_b ck_b AVSS cparasitic c=1.2f $ 8 um, to the ck inverter and a NAND
-xwck ck AVSS cparasitic c=1.7f $ 12 um, along the first delay stage to a NAND
-xwdelay1 delay1 AVSS cparasitic c=1.1f $ 8 um, beside the long gates of the next stage
-xwdelay2 delay2 AVSS cparasitic c=1.1f $ 8 um
-xwdelay3 delay3 AVSS cparasitic c=1.1f $ 8 um
-xwdelay4 delay4 AVSS cparasitic c=0.6f $ 4 um, to one minimum inverter
-xwdl_n dl_n AVSS cparasitic c=1.1f $ 8 um, to a NAND and an inverter
-xwdl dl AVSS cparasitic c=1.1f $ 8 um, to a NAND
-xwna1 na1 AVSS cparasitic c=0.6f $ 4 um, NAND to NAND
-xwna2 na2 AVSS cparasitic c=0.6f $ 4 um
-xwpulse pulse AVSS cparasitic c=0.4f $ 3 um, NAND to the eval inverter
-xweval eval AVSS cparasitic c=2f $ 14 um, across the StrongARM to the tail and four reset gates
-xwtail tail AVSS cparasitic c=0.3f $ 2 um, tail to the pair
-xwdp dp AVSS cparasitic c=0.4f $ 3 um, pair to latch and reset
-xwdn dn AVSS cparasitic c=0.4f $ 3 um
-xwop op AVSS cparasitic c=1.1f $ 8 um, cross-coupled pair, reset and output inverter
-xwon on AVSS cparasitic c=1.1f $ 8 um
-xwopb opb AVSS cparasitic c=0.7f $ 5 um, to the NOR latch
-xwonb onb AVSS cparasitic c=0.7f $ 5 um
-xwq q AVSS cparasitic c=0.8f $ 6 um, cross-coupled NOR
-xwqb qb AVSS cparasitic c=1.1f $ 8 um, cross-coupled NOR and output inverter
+* Metal1 with its neighbours at minimum spacing, over diffusion and field, comes
+* to about 0.17 fF/um in the kit's extraction rules. The lengths are those of a
+* floorplan with the delay line in a column beside the StrongARM. Gates and
+* junctions are in the device models, and the series nodes of the NAND and NOR
+* stacks are shared diffusion with no wire.
+xwck_b ck_b AVSS cparasitic c=2f $ 12 um, to the ck inverter and across to a NAND
+xwck ck AVSS cparasitic c=2.5f $ 15 um, along the first delay stage and across to a NAND
+xwdelay1 delay1 AVSS cparasitic c=1.7f $ 10 um, along the long gates of the next stage
+xwdelay2 delay2 AVSS cparasitic c=1.7f $ 10 um
+xwdelay3 delay3 AVSS cparasitic c=1.7f $ 10 um
+xwdelay4 delay4 AVSS cparasitic c=1f $ 6 um, to one minimum inverter
+xwdl_n dl_n AVSS cparasitic c=2f $ 12 um, back across to a NAND and an inverter
+xwdl dl AVSS cparasitic c=2f $ 12 um, back across to a NAND
+xwna1 na1 AVSS cparasitic c=0.7f $ 4 um, NAND to NAND
+xwna2 na2 AVSS cparasitic c=0.7f $ 4 um
+xwpulse pulse AVSS cparasitic c=0.5f $ 3 um, NAND to the eval inverter
+xweval eval AVSS cparasitic c=3f $ 18 um, across the StrongARM to the tail and four reset gates
+xwtail tail AVSS cparasitic c=0.5f $ 3 um, tail to the pair
+xwdp dp AVSS cparasitic c=0.7f $ 4 um, pair to latch and reset
+xwdn dn AVSS cparasitic c=0.7f $ 4 um
+xwop op AVSS cparasitic c=1.5f $ 9 um, cross-coupled pair, reset and output inverter
+xwon on AVSS cparasitic c=1.5f $ 9 um
+xwopb opb AVSS cparasitic c=1f $ 6 um, to the NOR latch
+xwonb onb AVSS cparasitic c=1f $ 6 um
+xwq q AVSS cparasitic c=1f $ 6 um, cross-coupled NOR
+xwqb qb AVSS cparasitic c=1.5f $ 9 um, cross-coupled NOR and output inverter
 
 .ends comparator
