@@ -5,8 +5,8 @@ quantiser: comparator and SAR array through a channel-like decision sequence, fo
 * plates follow the decisions that the sampled inputs imply. Some residues are
 * below 1 mV, so those decisions regenerate slowly. The deck prints how far the
 * transient got and how many times COMP switched.
-* Integration method: the header's (trap in the channel configuration).
-* The transient keeps the channel's 2 ns step limit.
+* The deck sets no integration method, so the configuration that runs it chooses
+* trap or gear. The transient keeps the channel's 2 ns step limit.
 
 vdda vdda 0 {vdd}
 vref_src vref_src 0 {vref}
