@@ -28,7 +28,7 @@ figure                       tt        ss_cold   ff_hot
 ===========================  ========  ========  ========
 CKC to OUT, 3 mV (ns)        21.5      39.9      19.5
 power (µW)                   0.53      0.39      0.84
-SAR decision errors          0         0         0   
+SAR decision errors          0         0         0
 kickback (fC)                0.13      0.08      0.17
 ===========================  ========  ========  ========
 
@@ -56,6 +56,6 @@ new, gear                to the end       to the end       stops 14.63 µs
 The stops fall 0.4 ns into a bottom-plate edge (gear at ff_hot) or 7 to 27 ns
 after a CKC edge, as the StrongARM fires. They stay when the array's
 cap_cmim units are replaced by plain capacitors and when 1 pF is put on
-vref, which only moves them. So the delay line is not their only cause, and
-the next suspects are the bottom-plate switches of the SAR array that work
-at VREF (0.1 V) and the nodes driven through 1 kOhm, which ring under trap.
+vref, which only moves them. So the delay line is not their only cause. The
+SAR array's bottom-plate switches, which conducted together at every edge,
+were another (see the note on SAR bottom-plate switches conducting together).
