@@ -16,7 +16,7 @@ stops fell at ss_cold with trap (12.65 µs) and at ff_hot with gear
 
 Fix: the AVSS switch gate is a NOR of the SB control and the VREF switch gate,
 and the VREF switch gate rises through a weak pull-up, as in the DAC driver.
-The array grows from 48 to 64 transistors. The reduced deck then runs its
+The eight drivers grow from 48 to 80 transistors. The reduced deck then runs its
 24.5 µs to the end in five of its six runs:
 
 =========  ===============  ===============  ===============
