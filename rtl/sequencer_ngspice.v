@@ -2,8 +2,8 @@
 //
 // vlnggen reorders ports, so the wrapper has one input vector and one output
 // vector. d_cosim maps the first node of an instance's list to the highest bit,
-// and scrambles bits above 31, so the output vector stays at 30 bits: DN is
-// always the complement of DP and is made by inverters on the ngspice side.
+// and scrambles bits above 31, so the output vector stays at 30 bits. DN is
+// always the complement of DP, and the DAC driver makes it from DP itself.
 `timescale 1ns/1ps
 
 module sequencer_ngspice (
