@@ -33,13 +33,11 @@ bsmp smp_d 0 v='v(vdda)*max(v(prst), v(psmp))'
 boca oca_d 0 v='v(vdda)*(1-v(prst))*v(poca)'
 bocb ocb_d 0 v='v(vdda)*(1-v(prst))*v(pocb)'
 brst rst_d 0 v='v(vdda)*v(prst)'
-bsmpb smpb_d 0 v='v(vdda)*(1-max(v(prst), v(psmp)))'
 raz az_d az 1k
 rsmp smp_d smp 1k
 roca oca_d oca 1k
 rocb ocb_d ocb 1k
 rrst rst_d rst 1k
-rsmpb smpb_d smpb 1k
 
 * error amplitude per period: 0, 0, 1 LSB, 1 LSB, 3 LSB x 3, then 0 x 3
 vamp amp 0 pwl(0 0 '{trel+2*tper}' 0 '{trel+2*tper+1n}' 0.1 '{trel+4*tper}' 0.1
@@ -56,13 +54,31 @@ xcxn xn 0 cap_cmim w='wu*(ncac+ndac+nct-sqrt((ncac+ndac+nct)**2-(ncac+ndac+nct))
 xcep xp ep cap_cmim w=3.5u l=3.5u
 xcen xn en cap_cmim w=3.5u l=3.5u
 
-* SAR load: 16 units a side behind an SMP transmission gate, bottom plates at VREF
-xtgpn lop smp topp 0 sg13_lv_nmos w=0.5u l=0.13u
-xtgpp lop smpb topp vdda sg13_lv_pmos w=0.5u l=0.13u
-xtgnn lon smp topn 0 sg13_lv_nmos w=0.5u l=0.13u
-xtgnp lon smpb topn vdda sg13_lv_pmos w=0.5u l=0.13u
-xsarp topp vref cap_cmim w='wu*(16-sqrt(240))' l='wu*(16+sqrt(240))'
-xsarn topn vref cap_cmim w='wu*(16-sqrt(240))' l='wu*(16+sqrt(240))'
+* SAR array with the bottom plates at VREF, as in the windows. In the hold of
+* the last period the LSB plates drop to AVSS one side at a time, so the
+* top-plate steps give the LSB that the channel's SAR really resolves.
+.param tlsbp=25.1u tlsbn=25.2u tlsbr=25.3u
+vplsb plsb 0 pwl(0 1 {tlsbp} 1 '{tlsbp+1n}' 0 {tlsbr} 0 '{tlsbr+1n}' 1)
+vnlsb nlsb 0 pwl(0 1 {tlsbn} 1 '{tlsbn+1n}' 0 {tlsbr} 0 '{tlsbr+1n}' 1)
+bsbh sbh_d 0 v='v(vdda)'
+bsbp0 sbp0_d 0 v='v(vdda)*v(plsb)'
+bsbn0 sbn0_d 0 v='v(vdda)*v(nlsb)'
+rsbh sbh_d sbh 1k
+rsbp0 sbp0_d sbp0 1k
+rsbn0 sbn0_d sbn0 1k
+xsar lop lon topp topn smp sbh sbh sbh sbp0 sbh sbh sbh sbn0 vref vdda 0 sar_array
+
+* wire loads of the channel
+xwxp xp 0 cparasitic c=12f
+xwxn xn 0 cparasitic c=12f
+xwlop lop 0 cparasitic c=25f
+xwlon lon 0 cparasitic c=25f
+xwtopp topp 0 cparasitic c=8f
+xwtopn topn 0 cparasitic c=8f
+xwsp1 spp 0 cparasitic c=4f
+xwsp2 spn 0 cparasitic c=4f
+xwsn1 snp 0 cparasitic c=4f
+xwsn2 snn 0 cparasitic c=4f
 
 xbias ibias vtrep vbp vcp vcn vdmp vdd_bias 0 bias
 xgm xp xn lop lon spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdd_gm 0 gm
@@ -70,14 +86,14 @@ xlf spp spn snp snn lop lon rst vcp vcn vcm vdd_lf 0 loop_filter
 
 * common-mode kick: equal charge into LOP and LON in the AZ after the droop
 * periods, while both nodes are high impedance
-.param tkick='trel+10*tper+h' qkick=150f tflat=80n
+.param tkick='trel+10*tper+h' qkick=230f tflat=80n
 ikp 0 lop pulse(0 '{qkick/(tflat+10n)}' {tkick} 10n 10n {tflat} 1)
 ikn 0 lon pulse(0 '{qkick/(tflat+10n)}' {tkick} 10n 10n {tflat} 1)
 
 bcm cm 0 v='(v(lop) + v(lon))/2 - v(vcm)'
 bpsup psup 0 v='v(vdda)*(i(vsgm) + i(vsbias))'
 
-.save v(lop) v(lon) v(vtrep) v(cm) v(psup)
+.save v(lop) v(lon) v(vtrep) v(cm) v(psup) v(topp) v(topn) v(vref)
 
 .control
 set noaskquit
@@ -109,6 +125,15 @@ meas tran cmpre find v(cm) at=15.05u
 meas tran cmpost find v(cm) at=15.2u
 meas tran cmlate avg v(cm) from=25.47u to=25.68u
 
+* LSB steps of the top plates, and VREF beside them
+meas tran toppa find v(topp) at=25.09u
+meas tran toppb find v(topp) at=25.19u
+meas tran topna find v(topn) at=25.19u
+meas tran topnb find v(topn) at=25.29u
+meas tran vrefv avg v(vref) from=25.05u to=25.3u
+let lsbp = toppa - toppb
+let lsbn = topna - topnb
+
 echo "d0 $&d0" > gm_loop.dat
 echo "d1 $&d1" >> gm_loop.dat
 echo "d2 $&d2" >> gm_loop.dat
@@ -126,5 +151,8 @@ echo "vtrep_end $&vtrep_end" >> gm_loop.dat
 echo "cmpre $&cmpre" >> gm_loop.dat
 echo "cmpost $&cmpost" >> gm_loop.dat
 echo "cmlate $&cmlate" >> gm_loop.dat
+echo "lsbp $&lsbp" >> gm_loop.dat
+echo "lsbn $&lsbn" >> gm_loop.dat
+echo "vref $&vrefv" >> gm_loop.dat
 .endc
 .end

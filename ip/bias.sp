@@ -16,19 +16,24 @@ xmtrep VTREP VTREP VDDA VDDA sg13_lv_pmos w=1u l=1u $ one ninth of the Gm tail (
 * PMOS gate and cascode gate diodes
 * Both sit at a higher current density than the Gm PMOS, so VDDA - VBP and
 * VDDA - VCP exceed its VSG by a margin that grows with temperature like 4 UT.
-xmbp VBP VBP VDDA VDDA sg13_lv_pmos w=0.5u l=5u $ tail VSD of 150 to 190 mV
-xmcp VCP VCP VDDA VDDA sg13_lv_pmos w=0.3u l=14u $ tail plus Gm PMOS VSD of about 330 mV
+* The Gm PMOS and the integrator's PMOS cascode match, so the tail gets
+* VDDA - VBP less the Gm VSG, the Gm PMOS gets VBP - VCP, and the cascode the
+* rest. At 1.08 V and 85 C with LOP at VCM + 0.1 V the three share 0.48 V,
+* and each needs 4 UT (123 mV).
+xmbp VBP VBP VDDA VDDA sg13_lv_pmos w=1.2u l=5u $ tail VSD 115 mV at 0 C, 157 mV at 85 C
+xmcp VCP VCP VDDA VDDA sg13_lv_pmos w=0.3u l=7u $ VBP - VCP about 125 mV at 0 C, 160 mV at 85 C
 
 * sources for the NMOS diodes
 xmsrc1 VCN VTREP VDDA VDDA sg13_lv_pmos w=1u l=1u $ 100 nA
 xmsrc2 VDMP VTREP VDDA VDDA sg13_lv_pmos w=0.5u l=1u $ 50 nA, the dump carries only the AZ residue
 
 * NMOS cascode gate
-* A stack of a Gm NMOS replica (at the Gm NMOS current density) and a cascode
-* replica puts the cascode source about at the AZ level of X, so the Gm NMOS sees
-* nearly the same VDS in the windows as in AZ, where its VDS equals its VGS.
-xmcn VCN VCN ncn AVSS sg13_lv_nmos w=20u l=8u $ cascode replica, a third of its density
-xmcnd ncn ncn AVSS AVSS sg13_lv_nmos w=1.3u l=4u $ Gm NMOS replica, same density
+* A stack of a Gm NMOS replica and a cascode replica puts the cascode source
+* a little above the AZ level of X. The Gm NMOS then sees about 25 mV more VDS
+* in the windows than in AZ, where its VDS equals its VGS, which doubles its
+* output resistance at 85 C and costs about 1 % of current against AZ.
+xmcn VCN VCN ncn AVSS sg13_lv_nmos w=30u l=12u $ cascode replica, a quarter of its density
+xmcnd ncn ncn AVSS AVSS sg13_lv_nmos w=0.7u l=4u $ Gm NMOS replica at twice its density
 
 * dump level
 xmdmp VDMP VDMP AVSS AVSS sg13_lv_nmos w=0.3u l=20u $ 0.3 to 0.4 V, both parked drains stay saturated

@@ -5,56 +5,56 @@
 * control buffers
 xiaz1n azb AZ AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ buffer, minimum length, a few switch gates in about 1 ns
 xiaz1p azb AZ VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
-xiaz2n az azb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xiaz2p az azb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xiaz2n az_buf azb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiaz2p az_buf azb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 * own buffer for the X switches, so the stability bench can open the AZ loop there
 xiaz3n azx azb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xiaz3p azx azb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 xioa1n ocab OCA AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xioa1p ocab OCA VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
-xioa2n oca ocab AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xioa2p oca ocab VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xioa2n oca_buf ocab AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xioa2p oca_buf ocab VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 xiob1n ocbb OCB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xiob1p ocbb OCB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
-xiob2n ocb ocbb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xiob2p ocb ocbb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xiob2n ocb_buf ocbb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiob2p ocb_buf ocbb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 xism1n smpb SMP AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xism1p smpb SMP VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
-xism2n smp smpb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xism2p smp smpb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xism2n smp_buf smpb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xism2p smp_buf smpb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 xirs1n rstb RST AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xirs1p rstb RST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 
 * window decode: winb = nor(oca, ocb), dump = nor(az, win)
-xnw1p nw1 oca VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ series pair of the NOR, twice the inverter PMOS
-xnw2p winb ocb nw1 VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xnw1p
-xnw1n winb oca AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xnw2n winb ocb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xnw1p nw1 oca_buf VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ series pair of the NOR, twice the inverter PMOS
+xnw2p winb ocb_buf nw1 VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xnw1p
+xnw1n winb oca_buf AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xnw2n winb ocb_buf AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xiwn win winb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xiwp win winb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
-xnd1p nd1 az VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xnw1p
+xnd1p nd1 az_buf VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xnw1p
 xnd2p dump win nd1 VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xnw1p
-xnd1n dump az AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xnd1n dump az_buf AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xnd2n dump win AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 
 * tails, steered at the drain
 * The tail gates stay put and their drains are switched, because a tail gate
 * moved between VTREP and the CMFB node shares its charge with that node every
 * period, which outweighs the 6 fF refresh and walks the common mode away.
-xmtr tailr VTREP VDDA VDDA sg13_lv_pmos w=9u l=1u $ nine units of the bias replica, 900 nA
-xmtc tailc vctl VDDA VDDA sg13_lv_pmos w=9u l=1u $ as xmtr
+xmtr tailr VTREP VDDA VDDA sg13_lv_pmos w=12u l=1u $ twelve units of the bias replica, for the noise stretch
+xmtc tailc vctl VDDA VDDA sg13_lv_pmos w=12u l=1u $ as xmtr
 xstr tail win tailr VDDA sg13_lv_pmos w=2u l=0.13u $ replica tail in AZ and hold, a few mV drop
 xstc tail winb tailc VDDA sg13_lv_pmos w=2u l=0.13u $ CMFB tail in the windows
 
-* input devices, 450 nA each
+* input devices
 * Fingers of 10 um, because the kit model gives a single PMOS finger wider than
 * that a higher threshold (about 90 mV more VSG at 30 um), which ate the tail headroom.
 xmpp dpp gpp tail tail sg13_lv_pmos w=30u l=1u ng=3 $ weak inversion, 13 uS, 80 fF Cgg
 xmpn dpn gpn tail tail sg13_lv_pmos w=30u l=1u ng=3 $ as xmpp
 * The long-channel NMOS threshold is low here (20/1 needs 25 mV of VGS at
 * ff_hot), so W/L = 1 keeps X, and the AZ drain voltage, above 4 UT.
-xmnp dnp XP AVSS AVSS sg13_lv_nmos w=6u l=4u $ 11 to 12 uS, VGS 0.14 to 0.26 V
-xmnn dnn XN AVSS AVSS sg13_lv_nmos w=6u l=4u $ as xmnp
+xmnp dnp XP AVSS AVSS sg13_lv_nmos w=9u l=4u $ VGS 0.12 to 0.25 V
+xmnn dnn XN AVSS AVSS sg13_lv_nmos w=9u l=4u $ as xmnp
 
 * PMOS gate coupling
 xccp XP gpp cap_cmim w=23u l=23u $ 0.8 pF, 10 Cgg
@@ -66,24 +66,24 @@ xccn XN gpn cap_cmim w=23u l=23u $ as xccp
 xsjp dpp winb dnp AVSS sg13_lv_nmos w=1u l=0.13u $ carries 300 nA with a few mV drop
 xsxp dnp azx XP AVSS sg13_lv_nmos w=0.3u l=0.5u $ long L keeps its leakage off X
 xsdp dnp dump VDMP AVSS sg13_lv_nmos w=0.3u l=0.13u $ carries only the PMOS-NMOS difference
-xsgpn gpp az VBP AVSS sg13_lv_nmos w=0.3u l=0.13u $ VBP is mid-rail, so a gate pair
+xsgpn gpp az_buf VBP AVSS sg13_lv_nmos w=0.3u l=0.13u $ VBP is mid-rail, so a gate pair
 xsgpp gpp azb VBP VDDA sg13_lv_pmos w=0.3u l=0.13u $ PMOS half of the VBP gate pair
 * window A goes straight: side P to the LON cascodes, because the side current falls as X rises
 xsapp SPN ocab dpp VDDA sg13_lv_pmos w=1u l=0.13u $ PMOS at 0.7 to 0.9 V, a few mV drop
-xsapn SNN oca dnp AVSS sg13_lv_nmos w=1u l=0.13u $ NMOS near 0.2 V
+xsapn SNN oca_buf dnp AVSS sg13_lv_nmos w=1u l=0.13u $ NMOS near 0.2 V
 xsbpp SPP ocbb dpp VDDA sg13_lv_pmos w=1u l=0.13u $ as xsapp
-xsbpn SNP ocb dnp AVSS sg13_lv_nmos w=1u l=0.13u $ as xsapn
+xsbpn SNP ocb_buf dnp AVSS sg13_lv_nmos w=1u l=0.13u $ as xsapn
 
 * side N drain network
 xsjn dpn winb dnn AVSS sg13_lv_nmos w=1u l=0.13u $ as xsjp
 xsxn dnn azx XN AVSS sg13_lv_nmos w=0.3u l=0.5u $ as xsxp
 xsdn dnn dump VDMP AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsdp
-xsgnn gpn az VBP AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsgpn
+xsgnn gpn az_buf VBP AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsgpn
 xsgnp gpn azb VBP VDDA sg13_lv_pmos w=0.3u l=0.13u $ as xsgpp
 xsanp SPP ocab dpn VDDA sg13_lv_pmos w=1u l=0.13u $ as xsapp
-xsann SNP oca dnn AVSS sg13_lv_nmos w=1u l=0.13u $ as xsapn
+xsann SNP oca_buf dnn AVSS sg13_lv_nmos w=1u l=0.13u $ as xsapn
 xsbnp SPN ocbb dpn VDDA sg13_lv_pmos w=1u l=0.13u $ as xsapp
-xsbnn SNN ocb dnn AVSS sg13_lv_nmos w=1u l=0.13u $ as xsapn
+xsbnn SNN ocb_buf dnn AVSS sg13_lv_nmos w=1u l=0.13u $ as xsapn
 
 * CMFB node
 xsrst vctl rstb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum, sets the CMFB node to VTREP in reset
@@ -95,13 +95,13 @@ xcmn LON vctl cap_cmim w=14u l=14u $ as xcmp
 * refresh capacitors, precharged in AZ and placed across the sense capacitors with SMP
 * Each takes Cr/C of LOP - LON per period, so they are the smallest cmim.
 xcrp rap rbp cap_cmim w=2u l=2u $ 6.3 fF, 0.17 % of 3.6 pF
-xsrap rap az VCM AVSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, moves only 6 fF
-xsrsp rap smp LOP AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsrap
+xsrap rap az_buf VCM AVSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, moves only 6 fF
+xsrsp rap smp_buf LOP AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsrap
 xsrbp rbp azb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum PMOS, the control side sits near 0.8 V
 xsrcp rbp smpb vctl VDDA sg13_lv_pmos w=0.3u l=0.13u $ as xsrbp
 xcrn ran rbn cap_cmim w=2u l=2u $ as xcrp
-xsran ran az VCM AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsrap
-xsrsn ran smp LON AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsrap
+xsran ran az_buf VCM AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsrap
+xsrsn ran smp_buf LON AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsrap
 xsrbn rbn azb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u $ as xsrbp
 xsrcn rbn smpb vctl VDDA sg13_lv_pmos w=0.3u l=0.13u $ as xsrbp
 

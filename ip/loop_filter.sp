@@ -5,25 +5,25 @@
 * reset buffers
 xir1n rstb RST AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ buffer, minimum length, four switch gates
 xir1p rstb RST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
-xir2n rst rstb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xir1n
-xir2p rst rstb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xir1p
+xir2n rst_buf rstb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xir1n
+xir2p rst_buf rstb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xir1p
 
 * cascodes
 xmcpp LOP VCP SPP SPP sg13_lv_pmos w=30u l=1u ng=3 $ as the Gm PMOS, so VCP tracks its VSG
-xmcnp LOP VCN SNP AVSS sg13_lv_nmos w=30u l=8u $ long L for the 100 MOhm output resistance
+xmcnp LOP VCN SNP AVSS sg13_lv_nmos w=45u l=12u $ long L for the 100 MOhm output resistance
 xmcpn LON VCP SPN SPN sg13_lv_pmos w=30u l=1u ng=3 $ as xmcpp
-xmcnn LON VCN SNN AVSS sg13_lv_nmos w=30u l=8u $ as xmcnp
+xmcnn LON VCN SNN AVSS sg13_lv_nmos w=45u l=12u $ as xmcnp
 
 * integration capacitors
 * About 2.9 pF, 3.6 pF at LOP with the SAR and CMFB loads, which sets k near 1
 * with the 900 nA Gm and keeps the refresh loss at 0.17 %.
-xcip LOP AVSS cap_cmim w=44u l=44u $ 2.9 pF
-xcin LON AVSS cap_cmim w=44u l=44u $ as xcip
+xcip LOP AVSS cap_cmim w=53u l=53u $ 4.2 pF
+xcin LON AVSS cap_cmim w=53u l=53u $ as xcip
 
 * reset to VCM
-xsrpn LOP rst VCM AVSS sg13_lv_nmos w=0.3u l=0.5u $ long L keeps the off leakage low at ff_hot
+xsrpn LOP rst_buf VCM AVSS sg13_lv_nmos w=0.3u l=0.5u $ long L keeps the off leakage low at ff_hot
 xsrpp LOP rstb VCM VDDA sg13_lv_pmos w=0.3u l=0.5u $ as xsrpn
-xsrnn LON rst VCM AVSS sg13_lv_nmos w=0.3u l=0.5u $ as xsrpn
+xsrnn LON rst_buf VCM AVSS sg13_lv_nmos w=0.3u l=0.5u $ as xsrpn
 xsrnp LON rstb VCM VDDA sg13_lv_pmos w=0.3u l=0.5u $ as xsrpn
 
 .ends loop_filter

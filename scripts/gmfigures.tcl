@@ -5,10 +5,7 @@
 
 source [file join [file dirname [info script]] table.tcl]
 
-namespace eval gmfigures {
-    # one SAR LSB at the top plates, VREF/16
-    variable sar_lsb [expr {0.1 / 16.0}]
-}
+namespace eval gmfigures {}
 
 proc gmfigures::read_values {path} {
     if {![file exists $path]} {
@@ -66,14 +63,31 @@ proc gmfigures::headroom_figures {values} {
         rout_mohm [expr {1e-6 / abs($conductance)}]]
 }
 
+# The SAR's own LSB from the top-plate steps of its unit plates, one a side.
+# A plate that drops to AVSS must pull its top plate down, and both sides
+# must agree within 10 %.
+proc gmfigures::sar_lsb {lsbp lsbn} {
+    if {$lsbp <= 0 || $lsbn <= 0} {
+        error "the top plates must fall when their LSB plates drop: steps $lsbp and $lsbn V"
+    }
+    if {abs($lsbp - $lsbn) > 0.1 * min($lsbp, $lsbn)} {
+        error "the LSB steps of the two sides differ: $lsbp and $lsbn V"
+    }
+    return [expr {($lsbp + $lsbn) / 2.0}]
+}
+
 # dN is LOP - LON just after the sample of period N. Periods 1 and 2 run with
 # no error, so d2 - d1 is the drift of one period; periods 3 and 4 carry one
 # input LSB each. Periods 7 to 10 run with no error after a large step.
+# k is referred to the LSB that the SAR array resolves, with its parasitics.
 proc gmfigures::gm_loop_figures {values} {
-    variable sar_lsb
-    foreach name {d1 d2 d4 d7 d8 d8w d10 cmmax cmmin pavg vtrep_ramp vtrep_end cmpre cmpost cmlate} {
+    foreach name {d1 d2 d4 d7 d8 d8w d10 cmmax cmmin pavg vtrep_ramp vtrep_end cmpre cmpost cmlate lsbp lsbn vref} {
         set $name [value $values $name]
     }
+    if {$vref <= 0} {
+        error "no reference voltage: $vref V"
+    }
+    set lsb [sar_lsb $lsbp $lsbn]
     set drift [expr {$d2 - $d1}]
     set loss [expr {($d7 - $d10 + 3.0 * $drift) / 3.0}]
     set level [expr {($d7 + $d10) / 2.0}]
@@ -81,12 +95,14 @@ proc gmfigures::gm_loop_figures {values} {
         error "no integrator level to refer the loss to"
     }
     return [dict create \
-        k [expr {(($d4 - $d2) / 2.0 - $drift) / $sar_lsb}] \
+        k [expr {(($d4 - $d2) / 2.0 - $drift) / $lsb}] \
         droop_pct [expr {100.0 * $loss / $level}] \
         droop_hold_pct [expr {100.0 * ($d8 - $d8w) / $d8}] \
         lop_cm_mv [expr {1000.0 * max(abs($cmmax), abs($cmmin))}] \
         power_uw [expr {$pavg * 1e6}] \
-        drift_lsb [expr {$drift / $sar_lsb}] \
+        drift_lsb [expr {$drift / $lsb}] \
+        sar_lsb_mv [expr {$lsb * 1000.0}] \
+        sar_attenuation_pct [expr {100.0 * (1.0 - 16.0 * $lsb / $vref)}] \
         bias_start_mv [expr {1000.0 * abs($vtrep_ramp - $vtrep_end)}] \
         cm_kick_mv [expr {1000.0 * abs($cmpost - $cmpre)}] \
         cm_return_mv [expr {1000.0 * abs($cmlate)}]]

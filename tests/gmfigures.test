@@ -54,7 +54,7 @@ proc loop_pairs {args} {
     set pairs [dict create d0 0.0 d1 0.0100 d2 0.0101 d3 0.0165 d4 0.0228 \
         d7 0.0752 d8 0.0750 d10 0.0748 d8w 0.07485 \
         cmmax 0.003 cmmin -0.005 pavg 2.3e-6 vtrep_ramp 0.6001 vtrep_end 0.6 \
-        cmpre 0.002 cmpost 0.052 cmlate -0.008]
+        cmpre 0.002 cmpost 0.052 cmlate -0.008 lsbp 0.00625 lsbn 0.00625 vref 0.1]
     foreach {name value} $args {
         dict set pairs $name $value
     }
@@ -79,6 +79,30 @@ test gm-loop-3 {the larger common-mode excursion counts in either sign} -body {
     set low [gmfigures::gm_loop_figures [gmfigures::read_values [values_file [loop_pairs cmmax 0.002 cmmin -0.009]]]]
     list [format %.1f [dict get $high lop_cm_mv]] [format %.1f [dict get $low lop_cm_mv]]
 } -result {9.0 9.0}
+
+test gm-loop-5 {k is referred to the measured LSB, not to VREF/16} -body {
+    set figures [gmfigures::gm_loop_figures [gmfigures::read_values [values_file [loop_pairs lsbp 0.005 lsbn 0.005]]]]
+    list [format %.3f [dict get $figures k]] [format %.2f [dict get $figures sar_lsb_mv]] \
+        [format %.1f [dict get $figures sar_attenuation_pct]]
+} -result {1.250 5.00 20.0}
+
+test gm-loop-6 {unequal LSB steps give the same k in either order} -body {
+    set one [gmfigures::gm_loop_figures [gmfigures::read_values [values_file [loop_pairs lsbp 0.0060 lsbn 0.0065]]]]
+    set other [gmfigures::gm_loop_figures [gmfigures::read_values [values_file [loop_pairs lsbp 0.0065 lsbn 0.0060]]]]
+    list [format %.4f [dict get $one k]] [format %.4f [dict get $other k]]
+} -result {1.0000 1.0000}
+
+test gm-loop-7 {a top plate that rises when its LSB plate drops fails} -body {
+    gmfigures::gm_loop_figures [gmfigures::read_values [values_file [loop_pairs lsbn -0.00625]]]
+} -returnCodes error -match glob -result {the top plates must fall*}
+
+test gm-loop-8 {LSB steps that disagree by more than 10 % fail} -body {
+    gmfigures::gm_loop_figures [gmfigures::read_values [values_file [loop_pairs lsbp 0.0050 lsbn 0.0060]]]
+} -returnCodes error -match glob -result {the LSB steps of the two sides differ*}
+
+test gm-loop-9 {a missing LSB step fails} -body {
+    gmfigures::gm_loop_figures [gmfigures::read_values [values_file [dict remove [loop_pairs] lsbn]]]
+} -returnCodes error -match glob -result {no value lsbn}
 
 test gm-loop-4 {a missing period fails} -body {
     gmfigures::gm_loop_figures [gmfigures::read_values [values_file [dict remove [loop_pairs] d10]]]
