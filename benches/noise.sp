@@ -1,7 +1,6 @@
 unchopped Gm noise at 1 MHz, referred to the channel input
 
-* gear: the operating point at ff_hot falls back to a transient one, which
-* trapezoidal integration does not finish
+* gear: kept from the checks of this bench
 .option method=gear
 .param ibref=ibias
 vdda vdda 0 {vdd}
@@ -26,49 +25,64 @@ vaz az 0 {vdd}
 voca oca 0 0
 vocb ocb 0 0
 vsmp smp 0 0
-vsmpb smpb 0 {vdd}
 vrst rst 0 0
+vsbh sbh 0 {vdd}
 
 xin inp inn xp xn vref vref vref vref vref 0 0 0 0 0 0 0 ga gb gi 0 input_array
 xindrv cha chb iso ga gb gi vdda 0 input_driver
 xbias ibias vtrep vbp vcp vcn vdmp vdda 0 bias
 xgm xp xn lop lon spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdda 0 gm
 xlf spp spn snp snn lop lon rst vcp vcn vcm vdda 0 loop_filter
+xsar lop lon topp topn smp sbh sbh sbh sbh sbh sbh sbh sbh vref vdda 0 sar_array
 
-* SAR load
-.param wu=3.5u
-xtgpn lop smp topp 0 sg13_lv_nmos w=0.5u l=0.13u
-xtgpp lop smpb topp vdda sg13_lv_pmos w=0.5u l=0.13u
-xtgnn lon smp topn 0 sg13_lv_nmos w=0.5u l=0.13u
-xtgnp lon smpb topn vdda sg13_lv_pmos w=0.5u l=0.13u
-xsarp topp vref cap_cmim w='wu*(16-sqrt(240))' l='wu*(16+sqrt(240))'
-xsarn topn vref cap_cmim w='wu*(16-sqrt(240))' l='wu*(16+sqrt(240))'
+* wire loads of the channel
+xwxp xp 0 cparasitic c=12f
+xwxn xn 0 cparasitic c=12f
+xwlop lop 0 cparasitic c=25f
+xwlon lon 0 cparasitic c=25f
+xwtopp topp 0 cparasitic c=8f
+xwtopn topn 0 cparasitic c=8f
+xwsp1 spp 0 cparasitic c=4f
+xwsp2 spn 0 cparasitic c=4f
+xwsn1 snp 0 cparasitic c=4f
+xwsn2 snn 0 cparasitic c=4f
 
-* DC only, noiseless: X and the PMOS gates at their AZ values, the CMFB node
-* as the refresh leaves it, and LOP - LON defined
+* DC holds, noiseless and open at 1 MHz
+* X and the PMOS gates keep their AZ values, the CMFB node sits where the
+* refresh leaves it (VTREP plus the LOP/LON common-mode error), and LOP - LON
+* is zero. Each hold is an inductor, so it fixes the operating point exactly:
+* a 1 GOhm hold let gate leakage move X by 25 mV at ss_cold. In AZ the
+* cascodes carry no current, so LOP is held at VCM there too.
+.param lhold=1e6
 vxp xph 0 0.2
 vxn xnh 0 0.2
-rxp xp xph 1e15 noisy=0
-rxn xn xnh 1e15 noisy=0
-rgp xgm.gpp vbp 1e9 noisy=0
-rgn xgm.gpn vbp 1e9 noisy=0
+rxp xph xpl 1e15 noisy=0
+rxn xnh xnl 1e15 noisy=0
+lxp xpl xp {lhold}
+lxn xnl xn {lhold}
+lgp xgm.gpp vbp {lhold}
+lgn xgm.gpn vbp {lhold}
 bvc vcdc 0 v='v(vtrep) + (v(lop) + v(lon))/2 - v(vcm)'
-rvc xgm.vctl vcdc 1e9 noisy=0
-rdm lop lon 1e9 noisy=0
+lvc xgm.vctl vcdc {lhold}
+ldm lop lon {lhold}
+rcm vcm lopl 1 noisy=0
+lcm lopl lop {lhold}
+
+.nodeset v(lop)={vcm} v(lon)={vcm} v(spp)={vcm+0.15} v(spn)={vcm+0.15} v(snp)={vcm-0.25} v(snn)={vcm-0.25}
 
 .control
 set noaskquit
+* AZ connection: X settles where the NMOS carries the PMOS current, and the
+* holds then take that level for the window
 op
-set xpv = $&v(xp)
-set xnv = $&v(xn)
-alter vxp dc = $xpv
-alter vxn dc = $xnv
-alter rxp = 1e9
-alter rxn = 1e9
+alter vxp dc = $&v(xp)
+alter vxn dc = $&v(xn)
+alter rxp = 1
+alter rxn = 1
+alter rcm = 1e15
 alter vaz dc = 0
 alter voca dc = $&v(vdda)
 alter vsmp dc = $&v(vdda)
-alter vsmpb dc = 0
 noise v(lop, lon) vin lin 1 1meg 1meg
 setplot noise1
 * inoise_spectrum is already a density in V/rtHz

@@ -1,10 +1,12 @@
 gm auto-zero loop and common-mode loop, AC loop gain with the loops broken by L and C
 
-* gear: the operating point at ff_hot falls back to a transient one, which
-* trapezoidal integration does not finish
+* gear: kept from the checks of this bench
 .option method=gear
 .param ibref=ibias
-.param cbig=1 lbig=1e6
+* Break and hold inductors stay open against the 100 MOhm nodes down to 1 Hz,
+* so the sweep starts on the loops' DC gain, and they resonate with the node
+* capacitances only below 1 Hz.
+.param cbig=1 lbig=1e12 lhold=1e12
 vdda vdda 0 {vdd}
 vvcm vcm 0 {vcm}
 vvref vref 0 {vref}
@@ -17,7 +19,7 @@ voca oca 0 0
 vocb ocb 0 0
 vsmp smp 0 0
 vrst rst 0 0
-vsmpb smpb 0 {vdd}
+vsbh sbh 0 {vdd}
 
 xbias ibias vtrep vbp vcp vcn vdmp vdda 0 bias
 xgm xp xn lopb lonb spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdda 0 gm
@@ -28,17 +30,24 @@ xlf spp spn snp snn lopa lona rst vcp vcn vcm vdda 0 loop_filter
 xcxp xp 0 cap_cmim w='wu*(nx-sqrt(nx*nx-nx))' l='wu*(nx+sqrt(nx*nx-nx))'
 xcxn xn 0 cap_cmim w='wu*(nx-sqrt(nx*nx-nx))' l='wu*(nx+sqrt(nx*nx-nx))'
 
-* SAR load on the loop filter side
-xtgpn lopa smp topp 0 sg13_lv_nmos w=0.5u l=0.13u
-xtgpp lopa smpb topp vdda sg13_lv_pmos w=0.5u l=0.13u
-xtgnn lona smp topn 0 sg13_lv_nmos w=0.5u l=0.13u
-xtgnp lona smpb topn vdda sg13_lv_pmos w=0.5u l=0.13u
-xsarp topp vref cap_cmim w='wu*(16-sqrt(240))' l='wu*(16+sqrt(240))'
-xsarn topn vref cap_cmim w='wu*(16-sqrt(240))' l='wu*(16+sqrt(240))'
+* SAR array on the loop filter side, bottom plates at VREF as in the windows
+xsar lopa lona topp topn smp sbh sbh sbh sbh sbh sbh sbh sbh vref vdda 0 sar_array
+
+* wire loads of the channel
+xwxp xp 0 cparasitic c=12f
+xwxn xn 0 cparasitic c=12f
+xwlop lopa 0 cparasitic c=25f
+xwlon lona 0 cparasitic c=25f
+xwtopp topp 0 cparasitic c=8f
+xwtopn topn 0 cparasitic c=8f
+xwsp1 spp 0 cparasitic c=4f
+xwsp2 spn 0 cparasitic c=4f
+xwsn1 snp 0 cparasitic c=4f
+xwsn2 snn 0 cparasitic c=4f
 
 * AZ loop break on side P: the X switch is held open and its path is rebuilt
 * outside through L, the gate side is driven through C, and the open end carries
-* a replica of the X load (X network and the coupling capacitor)
+* a replica of the X load (X network, coupling capacitor and wire)
 vazx xgm.azx 0 0
 vgsw gsw 0 {vdd}
 xsw xgm.dnp gsw xsw_a 0 sg13_lv_nmos w=0.3u l=0.5u
@@ -47,6 +56,7 @@ cbaz xp azin {cbig}
 vaz_ac azin 0 dc 0 ac 0
 xrepx xsw_a 0 cap_cmim w='wu*(nx-sqrt(nx*nx-nx))' l='wu*(nx+sqrt(nx*nx-nx))'
 xrepc xsw_a 0 cap_cmim w=23u l=23u
+xrepw xsw_a 0 cparasitic c=12f
 
 * CM loop break at LOP/LON between the integrator and the CMFB sense; the open
 * end carries a replica of the sense capacitor
@@ -58,22 +68,37 @@ vcm_ac cmin 0 dc 0 ac 0
 xrepp lopa 0 cap_cmim w=14u l=14u
 xrepn lona 0 cap_cmim w=14u l=14u
 
-* DC only: the refresh sets the CMFB node as VTREP plus the LOP/LON common-mode
-* error, X and the PMOS gates keep their AZ values, and a differential hold
-* keeps LOP and LON near VCM
-bvc vcdc 0 v='v(vtrep) + (v(lopb) + v(lonb))/2 - v(vcm)'
-rvc xgm.vctl vcdc 1e9
-rgp xgm.gpp vbp 1e9
-rgn xgm.gpn vbp 1e9
+* DC holds
+* In AZ, X is held only through 1 GOhm, because the AZ loop itself sets it and
+* a hard hold on that node kept the operating point from converging. The
+* cascodes carry no current in AZ, so LOP is held at VCM there. In the window
+* each inductor fixes its node exactly at DC: X and the PMOS gates at their AZ
+* values (a 1 GOhm hold alone let gate leakage move X by 25 mV), the CMFB node
+* at VTREP plus the LOP/LON common-mode error, as the refresh leaves it, and
+* LOP - LON at zero. The 1 GOhm beside each inductor damps its resonance and
+* keeps the node from following leakage below 100 Hz, which no window lasts
+* long enough to see.
 vxp xph 0 0.2
 vxn xnh 0 0.2
-rxp xp xph 1e15
-rxn xn xnh 1e15
-rhp lopa vcm 1e9
-rhn lona vcm 1e9
+rxp xph xpl 1e9
+rxn xnh xnl 1e9
+lxp xpl xp {lhold}
+lxn xnl xn {lhold}
+rxdp xph xp 1e9
+rxdn xnh xn 1e9
+lgp xgm.gpp vbp {lhold}
+lgn xgm.gpn vbp {lhold}
+rgp xgm.gpp vbp 1e9
+rgn xgm.gpn vbp 1e9
+bvc vcdc 0 v='v(vtrep) + (v(lopb) + v(lonb))/2 - v(vcm)'
+lvc xgm.vctl vcdc {lhold}
+rvc xgm.vctl vcdc 1e9
+ldm lopa lona {lhold}
+rcm vcm lopl 1
+lcm lopl lopa {lhold}
 
-* floating cascode sources in AZ and the SC nodes need a path for the operating point
-.option rshunt=1e12
+.nodeset v(lopa)={vcm} v(lona)={vcm} v(lopb)={vcm} v(lonb)={vcm}
+.nodeset v(spp)={vcm+0.15} v(spn)={vcm+0.15} v(snp)={vcm-0.25} v(snn)={vcm-0.25}
 
 .control
 set noaskquit
@@ -82,7 +107,7 @@ set wr_vecnames
 
 * AZ loop
 alter vaz_ac ac = 1
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let tl = -v(xsw_a)/v(xp)
 let loop_re = real(tl)
 let loop_im = imag(tl)
@@ -90,20 +115,18 @@ wrdata az_loop.dat loop_re loop_im
 
 * window-A connection with the CMFB closed
 op
-set xpv = $&v(xp)
-set xnv = $&v(xn)
-alter vxp dc = $xpv
-alter vxn dc = $xnv
-alter rxp = 1e9
-alter rxn = 1e9
+alter vxp dc = $&v(xp)
+alter vxn dc = $&v(xn)
+alter rxp = 1
+alter rxn = 1
+alter rcm = 1e15
 alter vgsw dc = 0
 alter vaz dc = 0
 alter voca dc = $&v(vdda)
 alter vsmp dc = $&v(vdda)
-alter vsmpb dc = 0
 alter vaz_ac ac = 0
 alter vcm_ac ac = 1
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let tl = -(v(lopa) + v(lona))/(v(lopb) + v(lonb))
 let loop_re = real(tl)
 let loop_im = imag(tl)

@@ -29,6 +29,25 @@ proc margin::phase {re im} {
     return $degrees
 }
 
+# |T| at the lowest frequency in dB, which must lie on the low-frequency
+# plateau: the next point may differ by 1 % at most
+proc margin::dc_gain_db {rows} {
+    if {[llength $rows] < 2} {
+        error "the loop gain needs at least two frequencies"
+    }
+    lassign [lindex $rows 0] f0 re0 im0
+    lassign [lindex $rows 1] f1 re1 im1
+    if {$re0 <= 0} {
+        error "the loop gain is not positive at the lowest frequency: positive feedback or a wrong sign"
+    }
+    set m0 [expr {hypot($re0, $im0)}]
+    set m1 [expr {hypot($re1, $im1)}]
+    if {abs($m1 - $m0) > 0.01 * $m0} {
+        error "the loop gain still changes at $f0 Hz: start the sweep lower"
+    }
+    return [expr {20.0 * log10($m0)}]
+}
+
 # the first crossing of |T| = 1 from above, interpolated in log f and log |T|
 proc margin::phase_margin {rows} {
     lassign [lindex $rows 0] f0 re0 im0

@@ -66,6 +66,24 @@ test margin-7 {a loop below 1 from the start fails} -body {
     margin::phase_margin [two_pole 0.5 1e4 5e6]
 } -returnCodes error -match glob -result {*below 1 at the lowest*}
 
+test dc-gain-1 {the plateau gain in dB, and half of it 6 dB lower} -body {
+    set full [margin::dc_gain_db [two_pole 1000 1e5 5e7]]
+    set half [margin::dc_gain_db [two_pole 500 1e5 5e7]]
+    list [format %.2f $full] [format %.2f $half]
+} -result {60.00 53.98}
+
+test dc-gain-2 {a sweep that starts above the dominant pole fails} -body {
+    margin::dc_gain_db [two_pole 1000 1e3 5e7]
+} -returnCodes error -match glob -result {*still changes*start the sweep lower}
+
+test dc-gain-3 {a loop of the wrong sign fails} -body {
+    margin::dc_gain_db [two_pole 1000 1e5 5e7 -1]
+} -returnCodes error -match glob -result {*positive feedback*}
+
+test dc-gain-4 {a single row fails} -body {
+    margin::dc_gain_db [lrange [two_pole 1000 1e5 5e7] 0 0]
+} -returnCodes error -match glob -result {*at least two frequencies}
+
 test margin-8 {a garbled table fails} -body {
     margin::read_loop [file join $cases loop_garbled.dat]
 } -returnCodes error -match glob -result {*no number*}
