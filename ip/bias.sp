@@ -11,7 +11,7 @@ xmsink2 VBP IBIAS AVSS AVSS sg13_lv_nmos w=1u l=4u $ 100 nA
 xmsink3 VCP IBIAS AVSS AVSS sg13_lv_nmos w=1u l=4u $ 100 nA
 
 * tail replica
-xmtrep VTREP VTREP VDDA VDDA sg13_lv_pmos w=1u l=1u $ one ninth of the Gm tail (9/1)
+xmtrep VTREP VTREP VDDA VDDA sg13_lv_pmos w=1u l=1u $ one twelfth of the Gm tail (12/1)
 
 * PMOS gate and cascode gate diodes
 * Both sit at a higher current density than the Gm PMOS, so VDDA - VBP and
@@ -24,16 +24,16 @@ xmbp VBP VBP VDDA VDDA sg13_lv_pmos w=1.2u l=5u $ tail VSD 115 mV at 0 C, 157 mV
 xmcp VCP VCP VDDA VDDA sg13_lv_pmos w=0.3u l=7u $ VBP - VCP about 125 mV at 0 C, 160 mV at 85 C
 
 * sources for the NMOS diodes
-xmsrc1 VCN VTREP VDDA VDDA sg13_lv_pmos w=1u l=1u $ 100 nA
+xmsrc1 VCN VTREP VDDA VDDA sg13_lv_pmos w=3u l=1u $ 300 nA, so VCN charges the cascode gates within the start-up reset
 xmsrc2 VDMP VTREP VDDA VDDA sg13_lv_pmos w=0.5u l=1u $ 50 nA, the dump carries only the AZ residue
 
 * NMOS cascode gate
 * A stack of a Gm NMOS replica and a cascode replica puts the cascode source
-* a little above the AZ level of X. The Gm NMOS then sees about 25 mV more VDS
-* in the windows than in AZ, where its VDS equals its VGS, which doubles its
-* output resistance at 85 C and costs about 1 % of current against AZ.
-xmcn VCN VCN ncn AVSS sg13_lv_nmos w=30u l=12u $ cascode replica, a quarter of its density
-xmcnd ncn ncn AVSS AVSS sg13_lv_nmos w=0.7u l=4u $ Gm NMOS replica at twice its density
+* about 45 mV above the AZ level of X, where the Gm NMOS has VDS = VGS. The
+* extra VDS in the windows keeps the NMOS out of triode at 85 C and raises the
+* output resistance at LOP.
+xmcn VCN VCN ncn AVSS sg13_lv_nmos w=18.7u l=14u $ cascode replica, about its density
+xmcnd ncn ncn AVSS AVSS sg13_lv_nmos w=6.4u l=4u $ Gm NMOS replica at about half its density
 
 * dump level
 xmdmp VDMP VDMP AVSS AVSS sg13_lv_nmos w=0.3u l=20u $ 0.3 to 0.4 V, both parked drains stay saturated

@@ -41,7 +41,7 @@ xnd2n dump win AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 * The tail gates stay put and their drains are switched, because a tail gate
 * moved between VTREP and the CMFB node shares its charge with that node every
 * period, which outweighs the 6 fF refresh and walks the common mode away.
-xmtr tailr VTREP VDDA VDDA sg13_lv_pmos w=12u l=1u $ twelve units of the bias replica, for the noise stretch
+xmtr tailr VTREP VDDA VDDA sg13_lv_pmos w=12u l=1u $ twelve units of the bias replica, 1.3 uA at tt for the noise stretch
 xmtc tailc vctl VDDA VDDA sg13_lv_pmos w=12u l=1u $ as xmtr
 xstr tail win tailr VDDA sg13_lv_pmos w=2u l=0.13u $ replica tail in AZ and hold, a few mV drop
 xstc tail winb tailc VDDA sg13_lv_pmos w=2u l=0.13u $ CMFB tail in the windows
@@ -49,11 +49,13 @@ xstc tail winb tailc VDDA sg13_lv_pmos w=2u l=0.13u $ CMFB tail in the windows
 * input devices
 * Fingers of 10 um, because the kit model gives a single PMOS finger wider than
 * that a higher threshold (about 90 mV more VSG at 30 um), which ate the tail headroom.
-xmpp dpp gpp tail tail sg13_lv_pmos w=30u l=1u ng=3 $ weak inversion, 13 uS, 80 fF Cgg
+xmpp dpp gpp tail tail sg13_lv_pmos w=30u l=1u ng=3 $ weak inversion, 18 uS, 75 fF Cgg
 xmpn dpn gpn tail tail sg13_lv_pmos w=30u l=1u ng=3 $ as xmpp
 * The long-channel NMOS threshold is low here (20/1 needs 25 mV of VGS at
-* ff_hot), so W/L = 1 keeps X, and the AZ drain voltage, above 4 UT.
-xmnp dnp XP AVSS AVSS sg13_lv_nmos w=9u l=4u $ VGS 0.12 to 0.25 V
+* ff_hot), so W/L stays small. At 9/4 X sits at 116 mV at ff_hot, 3.8 UT, and
+* the NMOS carries about 5 % more in the windows than AZ stored. The CMFB takes
+* that up as common mode, and the wider device lowers the noise by 4 %.
+xmnp dnp XP AVSS AVSS sg13_lv_nmos w=9u l=4u $ 16 uS, VGS 0.12 to 0.23 V
 xmnn dnn XN AVSS AVSS sg13_lv_nmos w=9u l=4u $ as xmnp
 
 * PMOS gate coupling
@@ -89,12 +91,12 @@ xsbnn SNN ocb_buf dnn AVSS sg13_lv_nmos w=1u l=0.13u $ as xsapn
 xsrst vctl rstb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum, sets the CMFB node to VTREP in reset
 
 * CMFB sense capacitors
-xcmp LOP vctl cap_cmim w=14u l=14u $ 0.3 pF each, 90 % of the node against the tail gate
+xcmp LOP vctl cap_cmim w=14u l=14u $ 0.3 pF each, most of the node against the tail gate
 xcmn LON vctl cap_cmim w=14u l=14u $ as xcmp
 
 * refresh capacitors, precharged in AZ and placed across the sense capacitors with SMP
 * Each takes Cr/C of LOP - LON per period, so they are the smallest cmim.
-xcrp rap rbp cap_cmim w=2u l=2u $ 6.3 fF, 0.17 % of 3.6 pF
+xcrp rap rbp cap_cmim w=2u l=2u $ 6.3 fF, 0.13 % of 5 pF
 xsrap rap az_buf VCM AVSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, moves only 6 fF
 xsrsp rap smp_buf LOP AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xsrap
 xsrbp rbp azb VTREP VDDA sg13_lv_pmos w=0.3u l=0.13u $ minimum PMOS, the control side sits near 0.8 V

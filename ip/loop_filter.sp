@@ -10,13 +10,13 @@ xir2p rst_buf rstb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xir1p
 
 * cascodes
 xmcpp LOP VCP SPP SPP sg13_lv_pmos w=30u l=1u ng=3 $ as the Gm PMOS, so VCP tracks its VSG
-xmcnp LOP VCN SNP AVSS sg13_lv_nmos w=45u l=12u $ long L for the 100 MOhm output resistance
+xmcnp LOP VCN SNP AVSS sg13_lv_nmos w=52u l=14u $ long L for the 100 MOhm output resistance
 xmcpn LON VCP SPN SPN sg13_lv_pmos w=30u l=1u ng=3 $ as xmcpp
-xmcnn LON VCN SNN AVSS sg13_lv_nmos w=45u l=12u $ as xmcnp
+xmcnn LON VCN SNN AVSS sg13_lv_nmos w=52u l=14u $ as xmcnp
 
 * integration capacitors
-* About 2.9 pF, 3.6 pF at LOP with the SAR and CMFB loads, which sets k near 1
-* with the 900 nA Gm and keeps the refresh loss at 0.17 %.
+* About 4.2 pF, 5 pF at LOP with the SAR and CMFB loads, which sets k near 1
+* against the SAR's own LSB and keeps the refresh loss at 0.13 %.
 xcip LOP AVSS cap_cmim w=53u l=53u $ 4.2 pF
 xcin LON AVSS cap_cmim w=53u l=53u $ as xcip
 

@@ -80,6 +80,8 @@ proc gmfigures::sar_lsb {lsbp lsbn} {
 # no error, so d2 - d1 is the drift of one period; periods 3 and 4 carry one
 # input LSB each. Periods 7 to 10 run with no error after a large step.
 # k is referred to the LSB that the SAR array resolves, with its parasitics.
+# An integrator that grows is as wrong as one that leaks, so the loss row
+# takes the magnitude and the signed figure is printed beside it.
 proc gmfigures::gm_loop_figures {values} {
     foreach name {d1 d2 d4 d7 d8 d8w d10 cmmax cmmin pavg vtrep_ramp vtrep_end cmpre cmpost cmlate lsbp lsbn vref} {
         set $name [value $values $name]
@@ -96,7 +98,8 @@ proc gmfigures::gm_loop_figures {values} {
     }
     return [dict create \
         k [expr {(($d4 - $d2) / 2.0 - $drift) / $lsb}] \
-        droop_pct [expr {100.0 * $loss / $level}] \
+        droop_pct [expr {100.0 * abs($loss / $level)}] \
+        droop_signed_pct [expr {100.0 * $loss / $level}] \
         droop_hold_pct [expr {100.0 * ($d8 - $d8w) / $d8}] \
         lop_cm_mv [expr {1000.0 * max(abs($cmmax), abs($cmmin))}] \
         power_uw [expr {$pavg * 1e6}] \

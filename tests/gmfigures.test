@@ -64,15 +64,17 @@ proc loop_pairs {args} {
 test gm-loop-1 {known loop gain, loss and common mode} -body {
     set figures [gmfigures::gm_loop_figures [gmfigures::read_values [values_file [loop_pairs]]]]
     list [format %.3f [dict get $figures k]] [format %.3f [dict get $figures droop_pct]] \
+        [format %.3f [dict get $figures droop_signed_pct]] \
         [format %.3f [dict get $figures droop_hold_pct]] [format %.1f [dict get $figures lop_cm_mv]] \
         [format %.2f [dict get $figures power_uw]] [format %.1f [dict get $figures cm_kick_mv]] \
         [format %.1f [dict get $figures cm_return_mv]] [format %.3f [dict get $figures drift_lsb]]
-} -result {1.000 0.311 0.200 5.0 2.30 50.0 8.0 0.016}
+} -result {1.000 0.311 0.311 0.200 5.0 2.30 50.0 8.0 0.016}
 
-test gm-loop-2 {twice the step is k = 2, and a loop that grows reads a negative loss} -body {
+test gm-loop-2 {twice the step is k = 2, and a loop that grows counts its growth as loss} -body {
     set figures [gmfigures::gm_loop_figures [gmfigures::read_values [values_file [loop_pairs d4 0.0355 d7 0.0748 d10 0.0752]]]]
-    list [format %.3f [dict get $figures k]] [expr {[dict get $figures droop_pct] < 0}]
-} -result {2.016 1}
+    list [format %.3f [dict get $figures k]] [format %.3f [dict get $figures droop_pct]] \
+        [format %.3f [dict get $figures droop_signed_pct]]
+} -result {2.016 0.044 -0.044}
 
 test gm-loop-3 {the larger common-mode excursion counts in either sign} -body {
     set high [gmfigures::gm_loop_figures [gmfigures::read_values [values_file [loop_pairs cmmax 0.009 cmmin -0.002]]]]
