@@ -68,6 +68,7 @@ ldm lop lon {lhold}
 rcm vcm lopl 1 noisy=0
 lcm lopl lop {lhold}
 
+.nodeset v(xp)=0.15 v(xn)=0.15 v(xgm.dnp)=0.15 v(xgm.dnn)=0.15
 .nodeset v(lop)={vcm} v(lon)={vcm} v(spp)={vcm+0.15} v(spn)={vcm+0.15} v(snp)={vcm-0.25} v(snn)={vcm-0.25}
 
 .control

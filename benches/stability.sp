@@ -55,7 +55,7 @@ lbaz xsw_a xp {lbig}
 cbaz xp azin {cbig}
 vaz_ac azin 0 dc 0 ac 0
 xrepx xsw_a 0 cap_cmim w='wu*(nx-sqrt(nx*nx-nx))' l='wu*(nx+sqrt(nx*nx-nx))'
-xrepc xsw_a 0 cap_cmim w=23u l=23u
+xrepc xsw_a 0 cap_cmim w=32.5u l=32.5u
 xrepw xsw_a 0 cparasitic c=12f
 
 * CM loop break at LOP/LON between the integrator and the CMFB sense; the open
@@ -98,6 +98,7 @@ rcm vcm lopl 1
 lcm lopl lopa {lhold}
 
 .nodeset v(lopa)={vcm} v(lona)={vcm} v(lopb)={vcm} v(lonb)={vcm}
+.nodeset v(xp)=0.15 v(xn)=0.15 v(xsw_a)=0.15 v(xgm.dnp)=0.15 v(xgm.dnn)=0.15
 .nodeset v(spp)={vcm+0.15} v(spn)={vcm+0.15} v(snp)={vcm-0.25} v(snn)={vcm-0.25}
 
 .control

@@ -59,8 +59,8 @@ xmnp dnp XP AVSS AVSS sg13_lv_nmos w=9u l=4u $ 16 uS, VGS 0.12 to 0.23 V
 xmnn dnn XN AVSS AVSS sg13_lv_nmos w=9u l=4u $ as xmnp
 
 * PMOS gate coupling
-xccp XP gpp cap_cmim w=23u l=23u $ 0.8 pF, 10 Cgg
-xccn XN gpn cap_cmim w=23u l=23u $ as xccp
+xccp XP gpp cap_cmim w=32.5u l=32.5u $ 1.6 pF, 20 Cgg, which halves the gate noise that the floating gate picks up
+xccn XN gpn cap_cmim w=32.5u l=32.5u $ as xccp
 
 * side P drain network
 * The drains are joined through xsjp in AZ and while parked, so the X switch
