@@ -86,7 +86,7 @@ xlf spp spn snp snn lop lon rst vcp vcn vcm vdd_lf 0 loop_filter
 
 * common-mode kick: equal charge into LOP and LON in the AZ after the droop
 * periods, while both nodes are high impedance
-.param tkick='trel+10*tper+h' qkick=230f tflat=80n
+.param tkick='trel+10*tper+h' qkick=260f tflat=80n
 ikp 0 lop pulse(0 '{qkick/(tflat+10n)}' {tkick} 10n 10n {tflat} 1)
 ikn 0 lon pulse(0 '{qkick/(tflat+10n)}' {tkick} 10n 10n {tflat} 1)
 

@@ -8,7 +8,7 @@ names, so that output was the port itself. Each pair of inverters was a latch
 on its own input, which the sequencer had to overdrive at every edge. In the
 `gm_loop` bench, whose controls come through 1 kOhm, the latch snapped over
 halfway through the SMP and OCA edge and the transient stopped with "timestep
-too small" (named node vcm) at 16.44 µs at tt.
+too small" (named node vcm) at 16.44 µs (`gm_loop`, tt, schematic).
 
 Fix: the buffered controls are named `az_buf`, `oca_buf`, `ocb_buf`,
 `smp_buf` and `rst_buf`. No other leaf names an inner node like one of its
