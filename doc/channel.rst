@@ -14,7 +14,9 @@ section "System Description and Measurements").
 
 Every leaf is one hand-written subcircuit in ``ip/``. ``ip/channel.sp`` wires
 them with the kit's ``cparasitic`` wire loads and holds the sequencer, which
-runs in ngspice through ``d_cosim``.
+runs in ngspice through ``d_cosim``. The input array is drawn (``make core``,
+described in ``input_array.rst``), and the channel benches simulate its
+extracted netlist. Every other leaf is simulated as its schematic.
 
 Conversion
 ----------
@@ -48,12 +50,32 @@ set near 1 by the Gm bias and the integrator capacitance.
 Gm, integrator and common mode
 ------------------------------
 
-Each side of the Gm is a current-reuse pair: a 6/4 µm NMOS with its gate on X
-and a 30/1 µm PMOS whose gate is coupled from X through 0.8 pF and takes VBP in
-every auto-zero. The stack of tail, PMOS, output chopper, cascodes and NMOS then
-gets the whole supply less the tail. The tail carries 900 nA at 27 °C from the
-PTAT bias (450 nA a side), and the integrator holds 3.6 pF a side at LOP/LON
-with the SAR array connected, which puts the loop gain k near 1.
+Each side of the Gm is a current-reuse pair: a 9/4 µm NMOS with its gate on X
+and a 30/1 µm PMOS whose gate is coupled from X through 1.6 pF (20 Cgg) and
+takes VBP in every auto-zero. The large coupling capacitor halves the noise
+that the floating gate picks up. The tail is twelve units of the bias replica
+and carries about 1.3 µA at tt (630 nA a side). With the SAR array and the
+CMFB capacitors, LOP/LON hold about 5 pF a side (Cint 4.2 pF). That puts k
+between 0.87 and 1.14 over the corners and the crossed supply and temperature
+ends (gm_loop, schematic). k is counted in the LSB that the SAR array itself
+resolves, 5.99 mV, which is 4.1 % below VREF/16 because of the top-plate
+parasitics (gm_loop, every corner, schematic).
+
+The PMOS half of the stack (tail, Gm PMOS, output chopper and PMOS cascode)
+shares VDDA - LOP. The bias diodes set the split: the tail gets VDDA - VBP
+less the Gm VSG, the Gm PMOS gets VBP - VCP, and the cascode gets the rest.
+Both differences scale with absolute temperature. At 1.08 V and 85 °C with
+LOP at VCM + 0.1 V, the three get 156, 161 and 159 mV, against the 123 mV
+(4 UT) that each needs (operating point of the headroom bench at tt,
+schematic). The NMOS cascodes are 52/14 µm. Their gate VCN comes from a
+300 nA stack of a Gm NMOS replica and a cascode replica, which puts the
+cascode sources about 45 mV above the auto-zero level of X. The output
+resistance at LOP is at least 109.7 MOhm (headroom, ss at 85 °C and 1.32 V,
+schematic). The block rows are held at 0 and 85 °C by 1.08 and 1.32 V at
+every corner, as well as at the locked corners.
+
+Note that ngspice does not distinguish case in node names, so no inner node
+of a leaf may be named like one of its ports.
 
 The tail is two devices with fixed gates, steered at their drains. In
 auto-zero and while parked it is the replica device (gate at VTREP), so the
@@ -114,10 +136,10 @@ never drives a switch gate directly.
 ==========  ===========  =====================================================
 signal      block        high means
 ==========  ===========  =====================================================
-ISO         input_array  CAC input plates at AVSS
-CHA, CHB    input_array  input chopper in phase A (INP to side P) or B
-DP[4:0]     dac_driver   side P DAC bit at VREF (else AVSS)
-DN[4:0]     dac_driver   side N DAC bit at VREF
+ISO         input_driver CAC input plates at AVSS
+CHA, CHB    input_driver input chopper in phase A (INP to side P) or B
+DP[4:0]     dac_driver   side P DAC bit at VREF (else AVSS), side N bit at
+                         AVSS (else VREF)
 TP, TN      dac_driver   test capacitor of side P, N at VREF
 AZ          gm           auto-zero, and CMFB refresh capacitors precharged
 OCA, OCB    gm           Gm drains to the cascodes, straight (A) or crossed
@@ -134,6 +156,13 @@ CKC         comparator   every edge fires one decision about 20 ns later
 The comparator returns COMP, high when TOPP was above TOPN, and holds it until
 its next decision.
 
+The sequencer's outputs follow their CLK edge by 3 ns, the delay of a kit
+flip-flop and its line buffers at 1.08 V with margin. The DN half of the DAC
+code is never a separate signal, because the N plate of every DAC bit is
+always the complement of its P plate: one gate pair in the DAC driver serves
+both. GA, GB and GI are the non-overlapping gates of the input chopper and
+reference switches, made by input_driver next to the array.
+
 Leaf ports
 ----------
 
@@ -141,9 +170,10 @@ Leaf ports
 leaf              ports
 ================  =============================================================
 input_array       INP INN XP XN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP
-                  TBN CHA CHB ISO VDDA AVSS
-dac_driver        DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN BP4 BP3 BP2
-                  BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN VREF VDDA AVSS
+                  TBN GA GB GI AVSS
+input_driver      CHA CHB ISO GA GB GI VDDA AVSS
+dac_driver        DP4 DP3 DP2 DP1 DP0 TP TN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2
+                  BN1 BN0 TBP TBN VREF VDDA AVSS
 gm                XP XN LOP LON SPP SPN SNP SNN AZ OCA OCB SMP RST VTREP VBP
                   VDMP VCM VDDA AVSS
 loop_filter       SPP SPN SNP SNN LOP LON RST VCP VCN VCM VDDA AVSS
@@ -158,3 +188,17 @@ cascodes of the integrator, on the LOP and LON sides. BPk/BNk and TBP/TBN are
 the bottom plates of the DAC and test capacitors. VTREP is the replica gate
 voltage of the Gm tail, VBP the PMOS gate bias taken in auto-zero, VCP/VCN the
 cascode gates and VDMP the dump voltage.
+
+Mismatch
+--------
+
+The mismatch samples of the offset row (six, with fixed seeds, at tt) draw
+the kit's local variation for every device on its own: the sg13_lv MOS of
+every leaf, every ``cap_cmim`` unit of the SAR array and every one of the
+214 units of the extracted input array, so CAC, CT and each DAC bit average
+their units as the drawn array does. A multi-finger device (``ng``) takes
+one draw. The samples do not vary the wire loads, the extracted wiring, the
+corner of the process or the bench sources, and the sequencer is ideal logic
+with a fixed output delay. The array's own ratio over the same kind of
+samples is the row ``array_ratio_mismatch`` of the input array's
+configuration.

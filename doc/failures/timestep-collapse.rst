@@ -1,44 +1,74 @@
 Channel transients stopping at a comparator decision
 ====================================================
 
-Runs of the whole channel stopped with "timestep too small" about 10 to 17 ns
-after a CLK edge of the conversion, always just as the comparator's eval began
-to rise and its decision reached COMP. On the schematic this hit the function
-bench at tt (7.23 µs), the recovery bench at tt (11.73 µs) and, in the first
-whole runs, function at ss_cold and ff_hot, gain at ss_cold and ff_hot, and
-offset at tt and ss_cold. It was not a decision on a small input: the top
-plates were 45 mV apart in one of them.
+The whole-channel transients of the first landing stopped with "Timestep too
+small" in eight of the 25 channel runs of one CI run: gain at tt and ff_hot,
+offset at ff_hot, offset mismatch sample 1, recovery at ss_cold and ff_hot,
+common_mode at tt and the DAC fault's function run. Six said "cause
+unrecorded" and two named node vref, all at steps near 1e-20 s and all 2 to
+25 ns after a CLK edge of a SAR decision. Three faults lay behind them.
 
-COMP reaches the sequencer through an XSPICE adc_bridge, which had two
-thresholds (0.3 and 0.7 VDD) with an unknown band between them, and the
-failures came where COMP was about to cross that band. We have not traced the
-mechanism inside the bridge further. Shunts of 1 TOhm on
-every node (rshunt), 0.5 fF wire loads on the comparator's inner nodes, a
-2 ns step limit and a squared-up delayed edge in the comparator each moved the
-failure to another decision but did not remove it.
+The sequencer ran ahead of the analog step
+------------------------------------------
 
-The bridge was given one threshold at VDD/2, as a CMOS input has, and the
-function bench at ff_hot then ran through 9.17 µs, where it had stopped. The
-next whole run still stopped twice, at function tt (21.35 µs, with the
-solver's trouble at the comparator's inverted clock ck_b, which fed the
-transmission-gate XOR) and at gain ss_cold (12.74 µs).
+The sequencer runs in ngspice through ``d_cosim``, which cannot take back a
+time step. When the Verilog model answers a CLK edge and the analog step has
+already gone further than the model's output delay (``delay``, 1 ns by
+default), ``d_cosim`` cuts the step back with a temporary breakpoint. That
+happened at most decision edges, and some of the cut steps never recovered:
+these were the stops with no node named.
 
-The comparator's edge detector was then made a static NAND XOR, so that no
-gate output is shorted to another through a half-open transmission gate. The
-comparator still decides 3 mV in 37 ns at ss_cold and draws 0.41 µW at tt
-(`comparator` bench), and the `sar` bench makes every decision right at all
-three corners. The one threshold, the shunts, the wire loads and the
-squared-up edge stay, since they do no harm and the wire loads are realistic.
-The whole run after this change still stopped, now at function ff_hot, gain
-ss_cold and ff_hot, offset ss_cold, two offset mismatch samples and recovery
-tt, again just as a decision began. Repeated alone, the offset run stopped at
-exactly the same time, so the stops are deterministic. A looser truncation
-tolerance (trtol = 50) stopped at the same point, so it is the Newton
-iteration that fails, not the step control.
+Fix: the sequencer's outputs now follow their CLK edge by 3 ns, which is the
+clock-to-output delay of a kit flip-flop (``sg13g2_dfrbp_1``, 0.45 to 0.6 ns
+at the slow 1.08 V corner with a light load) and its buffers onto the long
+control lines, with margin. Every channel transient limits its step to 2 ns,
+below that delay, so ``d_cosim`` never cuts a step. The runs that had stopped
+at offset ff_hot (and its mismatch sample 1), recovery ss_cold, common_mode tt
+and gain tt all ran to their ends with this change alone, on the old
+comparator and SAR array.
 
-Fix: the channel benches integrate with the trapezoidal rule. The recovery
-run at tt then went through the point where gear had stopped, with fewer time
-points. The block benches that had been checked with gear keep it in their
-own decks. A 1.35 pF decoupling capacitor on VREF inside the IP also let the
-stalled offset run at ss_cold through, and is a candidate for the design, but
-it is not in it yet.
+The SAR array shorted VREF to AVSS at every switch
+--------------------------------------------------
+
+Each SAR bottom plate moves between VREF and AVSS through two NMOS switches,
+whose gates came from two inverters in series. Both switches conducted for a
+gate delay at every SB edge, which pulled a current spike out of VREF through
+its 500 Ohm source. A reduced deck of the SAR array and comparator alone
+(``benches/quantiser.sp``: every control from a PWL source with 1 ns edges
+through 1 kOhm, LOP/LON moving as in the loop, 24 conversions, no XSPICE
+device) reproduced the stops and always named vref. The SAR array now uses
+the break-before-make drivers of the DAC driver (note
+``sar-plate-overlap.rst``).
+
+The comparator's delay line had bare fast nodes
+-----------------------------------------------
+
+The comparator fired from a starved inverter that ramped an 18 fF cmim unit
+for 20 ns, squared by a long-channel inverter and two minimum inverters on
+nodes of 0.5 fF. A high-gain stage on an almost bare node turned the slow
+ramp into a fast edge just before the StrongARM fired. The delay line is now
+four long-channel inverters, each loaded by the next, and every node of the
+comparator carries the wire load of its floorplan (note
+``comparator-delay-line.rst``).
+
+Integration method
+------------------
+
+The reduced deck with both fixes runs to its end with trap at all three
+corners, and with gear at ss_cold and ff_hot. With gear at tt it still stops
+at 4.83 µs, 19.5 ns after a CKC edge as the comparator fires, naming vref.
+On the channel itself gear took 30 % more Newton iterations than trap for the
+same 20 µs of the function bench at tt (95966 against 74223). So the channel
+benches integrate with trap, and the block benches that were checked with
+gear keep it in their own decks. The whole-run figures of every channel bench
+at every corner are in the README, from the run named there.
+
+Things that did not help
+------------------------
+
+Shunts of 1 TOhm on every node, 0.5 fF wire loads on the comparator, a
+squared-up delayed edge, a static NAND XOR, one threshold in the COMP bridge,
+maxord 2, reltol 1e-3, itl4 100 and trtol 50 each moved the stops to other
+decisions. A 1 pF capacitor on VREF in the reduced deck moved them too. Once
+a step has been cut to about 1e-20 s, ngspice names the node with the most
+capacitance (inp with its 1 pF, vref), which is a victim, not the cause.
