@@ -1,7 +1,9 @@
 gm auto-zero loop and common-mode loop, AC loop gain with the loops broken by L and C
 
 * gear: kept from the checks of this bench
-.option method=gear
+* Without 1 TOhm shunts on every node the operating point of this open-loop
+* connection fails (tried at tt), so the shunts stay in this deck.
+.option method=gear rshunt=1e12
 .param ibref=ibias
 * Break and hold inductors stay open against the 100 MOhm nodes down to 1 Hz,
 * so the sweep starts on the loops' DC gain, and they resonate with the node

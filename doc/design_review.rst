@@ -6,9 +6,11 @@ had only the specification and the plan. They worked concrete cases through
 it (headroom, range, stability and start-up at the worst corner, the
 sequencer's timing and the CPU time of the longest run) and reported only
 faults that they could show. A second reading of the plan added cases C1 and
-C2, and the first transistor runs added C3. The table keeps each case, what
-was done about it and the test or run that covers it now. Figures come from
-the schematic.
+C2, and the first transistor runs added C3. The first landed channel was then
+read and simulated again in the same way, at crossed corners and from its CI
+decks, which gave R7 to R12, and the repairs added C4 and C5. The table keeps
+each case, what was done about it and the test or run that covers it now.
+Figures come from the schematic unless they say extracted.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +106,88 @@ the schematic.
      - None: the integrator sees the last percent of each step, a gain loss
        of about 0.17 %, the same in both windows and signs.
      - ``charge`` bench (``settle_ns``, printed); ``gain_error``
+   * - R7
+     - At 1.08 V and 85 °C, a combination that the specification allows
+       and no locked corner makes, the integrator's PMOS cascode had about
+       45 mV of VDS. The headroom margin was -74.9 mV at tt there, LOP fell
+       to 57 MOhm and the integrator lost 0.542 % a period.
+     - serious
+     - The VBP and VCP diodes were resized (1.2/5 µm and 0.3/7 µm) so that
+       tail, Gm PMOS and cascode share VDDA - LOP, each difference
+       proportional to absolute temperature: 156, 161 and 159 mV there.
+       A stacked VCP replica was not built, because a stack of current
+       sources has no defined DC point.
+     - rows ``headroom_vds_crossed``, ``lop_resistance_crossed``,
+       ``integrator_loss_crossed``, ``loop_gain_crossed``,
+       ``cm_refresh_crossed`` and ``cm_kick_crossed`` at 0 and 85 °C by
+       1.08 and 1.32 V at every corner (margin at least 16.6 mV, LOP at
+       least 109.7 MOhm, loss at most 0.065 %, headroom and gm_loop benches)
+   * - R8
+     - The input ratio could not fail on the schematic: CAC and each DAC
+       bit were one instance with m, which also gave each group one
+       mismatch draw.
+     - minor
+     - Every unit is its own instance in the schematic and in the drawn
+       array, and the extracted array is simulated.
+     - row ``array_ratio_mismatch`` of the input array (six mismatch
+       samples, extracted, 0.018 to 0.076 %) and ``input_ratio`` of the
+       channel on the extracted array
+   * - R9
+     - gm_loop's k was divided by the ideal SAR LSB, while about 15 fF of
+       top-plate parasitics attenuate the SAR by 4 to 5 %, so k at ff_hot
+       was near 1.16 against the row's 1.2.
+     - minor
+     - gm_loop loads the integrator with the real SAR array and the
+       channel's wire loads and divides by the LSB that it measures there
+       (5.99 mV, 4.1 % below VREF/16). The sar bench has the channel's
+       top-plate load.
+     - ``loop_gain`` and ``loop_gain_crossed`` (k 0.87 to 1.14 over the
+       corners and crossings)
+   * - R10
+     - The noise and stability benches found their operating points only
+       through ngspice's transient fallback, and the CMFB loop gain at
+       ff_hot depended on reltol.
+     - minor
+     - The 1 GOhm holds, which let gate leakage move X by 25 mV, became
+       inductors (damped by 1 GOhm in the stability bench), with nodesets on
+       X and the Gm drains. The DC loop gain is printed beside each margin.
+     - ``stability`` (``az_dc_gain_db``, ``cmfb_dc_gain_db``) and ``noise``
+       at every corner with no fallback; the same margins at reltol 1e-3
+   * - R11
+     - Eight of the 25 channel transients of a CI run stopped with
+       "timestep too small" 2 to 25 ns after a SAR decision edge.
+     - serious
+     - Three causes were mended (note ``timestep-collapse.rst``): the
+       sequencer's outputs now follow CLK by 3 ns with a 2 ns step limit,
+       so ``d_cosim`` never cuts a step; the SAR bottom-plate switches no
+       longer conduct together (C4); the comparator's delay line has no
+       slow ramp into a bare high-gain node. The channel integrates with
+       trap, because gear needed 23 % more Newton iterations.
+     - every channel bench at every corner and mismatch sample in the
+       README's whole run, none stopped; the reduced deck
+       ``benches/quantiser.sp``
+   * - R12
+     - The CI run took 56 min 45 s, with a 42 µs function rerun for the
+       DAC fault and an 85.6 µs gain run.
+     - serious
+     - The gain bench runs its external-input deck (42.6 µs) and its
+       test-mode deck (43.6 µs) side by side; the DAC fault is caught by
+       LVS of the drawn array in seconds; the DAC driver shares one gate
+       pair between the P and N plates of each bit (120 to 80 devices).
+     - the README's whole run (wall and CPU time)
+   * - C4
+     - The SAR bottom-plate switches came from two inverters in series, so
+       both conducted for a gate delay at every SB edge and shorted VREF to
+       AVSS, which stopped transients naming node vref.
+     - serious
+     - Break-before-make drivers as in the DAC driver (a NOR and a weak
+       pull-up), 48 to 80 devices.
+     - ``sar`` at every corner and crossing (no wrong decision); the reduced
+       deck runs to its end with trap at every corner
+   * - C5
+     - The second inverter of each control buffer in gm and loop_filter was
+       named like its input port in lower case, and ngspice ignores case,
+       so every AZ, OCA, OCB, SMP and RST buffer latched onto its own input.
+     - serious
+     - Inner nodes renamed (``az_buf`` and so on).
+     - gm_loop runs to its end at every corner; every channel bench

@@ -193,7 +193,9 @@ proc loopcodes::offset_figures {records} {
 }
 
 # step of the input: the worst code from the third loop sample after the
-# step, against the mean of the last 8 codes
+# step, against the mean of the last 8 codes. The code of a record is the
+# conversion of the sample one period earlier, so the first record with the
+# new input still holds the code of the last sample before the step.
 proc loopcodes::recovery_figures {records} {
     set step_index -1
     set index 0
@@ -208,7 +210,7 @@ proc loopcodes::recovery_figures {records} {
         error "recovery: no input step among the valid codes"
     }
     set after {}
-    foreach record [lrange $records $step_index end] {
+    foreach record [lrange $records [expr {$step_index + 1}] end] {
         if {![dict get $record valid]} {
             error "recovery: a masked code after the step"
         }

@@ -113,18 +113,26 @@ test offset-1 {a mean of 15.75 is 0.833 mV, and 15.25 too} -body {
     list [format %.3f [dict get $high offset_mv]] [format %.3f [dict get $low offset_mv]]
 } -result {0.833 0.833}
 
+# The first record with the new input holds the code of the sample before
+# the step (16 here); the loop samples after the step follow it.
 test recovery-1 {settled from the third sample after the step} -body {
     set periods [concat [run_of 3 {15} 0 0.0] [run_of 5 {15 16} 1 0.0] \
-        {{25 1 0.045 0} {31 1 0.045 0}} [run_of 14 {29} 1 0.045]]
+        {{16 1 0.045 0} {25 1 0.045 0} {31 1 0.045 0}} [run_of 14 {29} 1 0.045]]
     set figures [loopcodes::recovery_figures [records_of $periods]]
     list [dict get $figures final_code] [dict get $figures error_lsb]
 } -result {29.0 0.0}
 
 test recovery-2 {a slow third sample counts} -body {
     set periods [concat [run_of 5 {15 16} 1 0.0] \
-        {{20 1 0.045 0} {24 1 0.045 0} {27 1 0.045 0}} [run_of 13 {29} 1 0.045]]
+        {{16 1 0.045 0} {20 1 0.045 0} {24 1 0.045 0} {27 1 0.045 0}} [run_of 13 {29} 1 0.045]]
     dict get [loopcodes::recovery_figures [records_of $periods]] error_lsb
 } -result 2.0
+
+test recovery-3 {the second sample after the step is not judged, the third is} -body {
+    set periods [concat [run_of 5 {15 16} 1 0.0] \
+        {{16 1 0.045 0} {28 1 0.045 0} {31 1 0.045 0} {30 1 0.045 0}} [run_of 13 {29} 1 0.045]]
+    dict get [loopcodes::recovery_figures [records_of $periods]] error_lsb
+} -result 1.0
 
 proc write_drift {values} {
     set path [makeFile {} drift.dat]

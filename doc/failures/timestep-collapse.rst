@@ -57,8 +57,9 @@ Integration method
 The reduced deck with both fixes runs to its end with trap at all three
 corners, and with gear at ss_cold and ff_hot. With gear at tt it still stops
 at 4.83 µs, 19.5 ns after a CKC edge as the comparator fires, naming vref.
-On the channel itself gear took 30 % more Newton iterations than trap for the
-same 20 µs of the function bench at tt (95966 against 74223). So the channel
+On the channel itself gear took 23 % more Newton iterations than trap for the
+same first 20 µs of the function bench at tt with the 2 ns step limit (136983
+against 111614, schematic with the extracted array). So the channel
 benches integrate with trap, and the block benches that were checked with
 gear keep it in their own decks. The whole-run figures of every channel bench
 at every corner are in the README, from the run named there.

@@ -73,13 +73,28 @@ Most rows that read "not measured" are runs that ngspice stopped with "timestep 
 
 ## Use
 
-    make typ IN=+20mV    # whole channel at typical on the schematic: mean code of 32 loop samples
+    make typ IN=+20mV    # whole channel at typical: mean code of 32 loop samples
     make core            # draws the input array, checks it with netgen and extracts it
+    make testmode        # tester sequence at typical: test-mode gain against external-input gain
+    make corners         # every corner, crossing and mismatch sample, recorded in doc/corners-DATE.rst
+    make crossings       # the block benches at the crossed corners only, recorded the same way
     make test            # builds everything and runs signoff on every configuration in signoff/
 
 `make typ` prints the mean code over 32 valid loop samples, the ideal code,
 that the figure comes from the schematic, and the CPU seconds per simulated
 microsecond. IN defaults to +20mV.
+
+`make testmode` runs the gain bench at tt, whose test-mode deck keeps the
+inputs isolated and reads the +8 and -8 code blocks of the test charge, and
+prints that gain beside the gain from +40 mV and -40 mV.
+
+`make corners` runs `signoff run` on both configurations and then the block
+benches (noise, stability, headroom, gm_loop, comparator, sar, charge,
+dac_settle) at the crossings that the supply and temperature ranges allow
+beside the locked corners (ss at 1.08 V and 85 °C and at 1.32 V and 0 °C, ff
+at 1.08 V and 85 °C and at 1.32 V and 0 °C) and with the passives against the
+transistors (ff with wcs passives, ss with bcs passives). It writes every
+output, failures too, to a dated file under `doc/`.
 
 `make core` writes the layout of the input array to `build/core/`, compares
 it with `ip/input_array.sp` and leaves the extracted netlist in
@@ -112,7 +127,7 @@ The project needs these tools, which the machine image provides:
 | `ip/` | one hand-written SPICE subcircuit a leaf, and `channel.sp`, which wires them |
 | `rtl/` | the sequencer and its ngspice wrapper |
 | `benches/` | ngspice benches, and `codes.tcl`, which turns loop codes into figures |
-| `scripts/` | Tcl measurement code and `make typ` |
+| `scripts/` | Tcl measurement code, the deck runner of the gain bench, and the scripts of `make typ`, `make testmode` and `make corners` |
 | `signoff/` | the configuration, the locked rows (`channel.limits.toml`) and the pending list |
 | `tests/` | tcltest files, the sequencer bench, test cases and planted faults |
 | `layout/` | the Magic script that draws the input array, its LVS extraction and the picture script |
