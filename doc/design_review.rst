@@ -161,8 +161,10 @@ Figures come from the schematic unless they say extracted.
        sequencer's outputs now follow CLK by 3 ns with a 2 ns step limit,
        so ``d_cosim`` never cuts a step; the SAR bottom-plate switches no
        longer conduct together (C4); the comparator's delay line has no
-       slow ramp into a bare high-gain node. The channel integrates with
-       trap, because gear needed 23 % more Newton iterations.
+       slow ramp into a bare high-gain node. The 1 TOhm node shunts of the
+       options, with which two runs still stopped, are gone. The channel
+       integrates with trap, because gear needed 23 % more Newton
+       iterations.
      - every channel bench at every corner and mismatch sample in the
        README's whole run, none stopped; the reduced deck
        ``benches/quantiser.sp``

@@ -15,8 +15,8 @@ set crossings {
 # passives against transistors: corners that no locked file holds, so they
 # live in a configuration written to build/ from signoff/channel.toml
 set passive_corners {
-    ff_passives_wcs {process = "ff" vdd = 1.32 temp = 85 res = "wcs" cap = "wcs" hbt = "wcs"}
-    ss_passives_bcs {process = "ss" vdd = 1.08 temp = 0 res = "bcs" cap = "bcs" hbt = "bcs"}
+    ff_passives_wcs {process "ff" vdd 1.32 temp 85 res "wcs" cap "wcs" hbt "wcs"}
+    ss_passives_bcs {process "ss" vdd 1.08 temp 0 res "bcs" cap "bcs" hbt "bcs"}
 }
 
 proc read_file {path} {
@@ -36,7 +36,11 @@ proc passive_config {path} {
     foreach {name settings} $passive_corners {
         lappend lines {} {[[corner]]} "name = \"$name\""
         foreach {key value} $settings {
-            lappend lines "$key = $value"
+            if {[string is double -strict $value]} {
+                lappend lines "$key = $value"
+            } else {
+                lappend lines "$key = \"$value\""
+            }
         }
         lappend lines {params = {vref = 0.1, vcm = 0.5, ibias = 100e-9}}
     }

@@ -6,7 +6,8 @@ small" in eight of the 25 channel runs of one CI run: gain at tt and ff_hot,
 offset at ff_hot, offset mismatch sample 1, recovery at ss_cold and ff_hot,
 common_mode at tt and the DAC fault's function run. Six said "cause
 unrecorded" and two named node vref, all at steps near 1e-20 s and all 2 to
-25 ns after a CLK edge of a SAR decision. Three faults lay behind them.
+25 ns after a CLK edge of a SAR decision. Three faults in the design and the
+bench, and the node shunts of the options, lay behind them.
 
 The sequencer ran ahead of the analog step
 ------------------------------------------
@@ -51,6 +52,22 @@ four long-channel inverters, each loaded by the next, and every node of the
 comparator carries the wire load of its floorplan (note
 ``comparator-delay-line.rst``).
 
+Shunts on every node
+--------------------
+
+The channel options carried ``rshunt=1e12`` from earlier attempts, which
+puts 1 TOhm from every node to ground. With the three fixes above, a whole
+run still stopped twice: recovery at tt at 19.68 µs ("cause unrecorded") and
+common_mode at ss_cold at 22.81 µs ("trouble with node inp"), both as the
+comparator fired about 20 ns after a CKC edge. Rerun alone from the same
+decks, both stopped at exactly the same time. Without the shunts, and with
+nothing else changed, both ran to their ends (recovery at tt, common_mode at
+ss_cold, schematic with the extracted array). With gear, shunts or none,
+both ran to their ends too. The reduced deck had shown the same: without the shunts two of
+its stopped runs went through. The channel benches have no shunts now. The
+stability bench keeps them in its own deck, because its open-loop operating
+point fails without them.
+
 Integration method
 ------------------
 
@@ -63,6 +80,13 @@ against 111614, schematic with the extracted array). So the channel
 benches integrate with trap, and the block benches that were checked with
 gear keep it in their own decks. The whole-run figures of every channel bench
 at every corner are in the README, from the run named there.
+
+A change of ``xtrtol`` from the XSPICE value 1 back to ngspice's analog
+default 7, with a 2.5 ns step limit, saved 14 % of the CPU time of the
+function bench at tt but moved its start-up figure from 0.5 to 1.5 LSB, so
+the tolerance stays at 1. Step limits of 2.9 ns and 3.9 ns (with the
+sequencer delay at 3 and 4 ns) took only 4.5 % and 7 % fewer iterations
+than 2 ns over the first 20 µs of that bench, so the limit stays at 2 ns.
 
 Things that did not help
 ------------------------
