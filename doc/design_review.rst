@@ -161,7 +161,8 @@ Figures come from the schematic unless they say extracted.
        sequencer's outputs now follow CLK by 3 ns with a 2 ns step limit,
        so ``d_cosim`` never cuts a step; the SAR bottom-plate switches no
        longer conduct together (C4); the comparator's delay line has no
-       slow ramp into a bare high-gain node. The 1 TOhm node shunts of the
+       slow ramp into a bare high-gain node and no node kicked beyond the
+       rails. The 1 TOhm node shunts of the
        options, with which two runs still stopped, are gone. The channel
        integrates with trap, because gear needed 23 % more Newton
        iterations.

@@ -8,18 +8,23 @@ xck_n2 ck ck_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the dela
 xck_p2 ck ck_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 
 * delay line
-* Four long-channel inverters, each loaded by the next one's gates, give about
-* 16 ns at tt. Every node slews a few ns, so no stage turns a slow ramp into a
-* fast edge. A starved stage on a bare capacitor did, and stopped the channel
-* transients (timestep too small) just as the StrongARM fired.
-xd1_n delay1 ck AVSS AVSS sg13_lv_nmos w=0.15u l=6u $ NMOS and PMOS lengths give equal rise and fall
-xd1_p delay1 ck VDDA VDDA sg13_lv_pmos w=0.15u l=1.6u $ as xd1_n
-xd2_n delay2 delay1 AVSS AVSS sg13_lv_nmos w=0.15u l=6u $ as xd1_n
-xd2_p delay2 delay1 VDDA VDDA sg13_lv_pmos w=0.15u l=1.6u $ as xd1_p
-xd3_n delay3 delay2 AVSS AVSS sg13_lv_nmos w=0.15u l=6u $ as xd1_n
-xd3_p delay3 delay2 VDDA VDDA sg13_lv_pmos w=0.15u l=1.6u $ as xd1_p
-xd4_n delay4 delay3 AVSS AVSS sg13_lv_nmos w=0.15u l=6u $ as xd1_n
-xd4_p delay4 delay3 VDDA VDDA sg13_lv_pmos w=0.15u l=1.6u $ as xd1_p
+* Four inverters, each on a cmim unit of about 24 fF, give about 14 ns at tt.
+* Every node slews a few ns, so no stage turns a slow ramp into a fast edge.
+* The unit keeps each node within a few tens of mV of the rails: with long
+* gates and no capacitor, the gate charge of each stage kicked its output up
+* to 0.57 V below AVSS at every CKC edge and stopped the channel transients.
+xd1_n delay1 ck AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ long, sets the falling delay with xdc1
+xd1_p delay1 ck VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ shorter than the NMOS for equal rise and fall
+xdc1 delay1 AVSS cap_cmim w=4u l=4u $ about 24 fF, sets the delay and holds the node
+xd2_n delay2 delay1 AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ as xd1_n
+xd2_p delay2 delay1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ as xd1_p
+xdc2 delay2 AVSS cap_cmim w=4u l=4u $ as xdc1
+xd3_n delay3 delay2 AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ as xd1_n
+xd3_p delay3 delay2 VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ as xd1_p
+xdc3 delay3 AVSS cap_cmim w=4u l=4u $ as xdc1
+xd4_n delay4 delay3 AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ as xd1_n
+xd4_p delay4 delay3 VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ as xd1_p
+xdc4 delay4 AVSS cap_cmim w=4u l=4u $ as xdc1
 xdi_n dl_n delay4 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, squares the delayed edge
 xdi_p dl_n delay4 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 xds_n dl dl_n AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, XOR input
@@ -89,7 +94,7 @@ xout_p OUT qb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal e
 * stacks are shared diffusion with no wire.
 xwck_b ck_b AVSS cparasitic c=2f $ 12 um, to the ck inverter and across to a NAND
 xwck ck AVSS cparasitic c=2.5f $ 15 um, along the first delay stage and across to a NAND
-xwdelay1 delay1 AVSS cparasitic c=1.7f $ 10 um, along the long gates of the next stage
+xwdelay1 delay1 AVSS cparasitic c=1.7f $ 10 um, to the cmim unit and the next stage
 xwdelay2 delay2 AVSS cparasitic c=1.7f $ 10 um
 xwdelay3 delay3 AVSS cparasitic c=1.7f $ 10 um
 xwdelay4 delay4 AVSS cparasitic c=1f $ 6 um, to one minimum inverter

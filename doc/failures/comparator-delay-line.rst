@@ -21,7 +21,7 @@ the StrongARM, at about 0.17 fF per µm of Metal1, written beside each load
 (1 to 3 fF where it was 0.5 fF). The series nodes of the NAND and NOR stacks
 are shared diffusion and get no wire.
 
-Figures of the new comparator on the schematic:
+Figures of that comparator on the schematic:
 
 ===========================  ========  ========  ========
 figure                       tt        ss_cold   ff_hot
@@ -34,6 +34,27 @@ kickback (fC)                0.13      0.08      0.17
 
 The first two rows come from the `comparator` bench and the last two from the
 `sar` bench, at each corner.
+
+The long gates kicked their own outputs
+---------------------------------------
+
+A whole channel run with that delay line still stopped once, in offset
+mismatch sample 2 at 4.614 µs ("cause unrecorded"), 21 ns after the first
+CKC edge after reset. The same deck run alone to 5 µs stopped at the same
+time, and its saved nodes showed why: the gate of each 6 µm NMOS holds
+several fF, most of it to the channel and so to the stage's own output,
+which had only the next stage's gates and 1 to 2 fF of wire. Every CKC edge
+kicked delay1 to 1.47 V and down to -0.57 V (with gear, which damps no
+physical overshoot), and the later stages to about -0.19 V, forward-biasing
+the drain junctions at every decision.
+
+Fix: each stage has a 2 µm NMOS and a 0.53 µm PMOS and drives a cmim unit of
+4 µm square (about 24 fF), which sets the delay and holds the node. The same
+deck then ran through, with the delay-line nodes between -0.06 and 1.23 V
+and the StrongARM nodes within 0.08 V of the rails. The `comparator` bench
+reads 16.7, 37.6 and 12.3 ns from CKC to OUT at tt, ss_cold and ff_hot
+(limit 45 ns at ss_cold) and 0.75, 0.61 and 1.06 µW (schematic). The four
+units cost about 0.2 µW more than the long gates did.
 
 What the change does not mend
 -----------------------------

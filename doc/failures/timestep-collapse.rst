@@ -47,10 +47,13 @@ The comparator's delay line had bare fast nodes
 The comparator fired from a starved inverter that ramped an 18 fF cmim unit
 for 20 ns, squared by a long-channel inverter and two minimum inverters on
 nodes of 0.5 fF. A high-gain stage on an almost bare node turned the slow
-ramp into a fast edge just before the StrongARM fired. The delay line is now
-four long-channel inverters, each loaded by the next, and every node of the
-comparator carries the wire load of its floorplan (note
-``comparator-delay-line.rst``).
+ramp into a fast edge just before the StrongARM fired. Four long-channel
+inverters in its place removed the ramp but kicked their own outputs up to
+0.57 V beyond the rails through their large gates at every CKC edge, and a
+mismatch run still stopped at the first decision after reset. The delay line
+is now four inverters each on a cmim unit of about 24 fF, whose nodes stay
+within 0.06 V of the rails, and every node of the comparator carries the wire
+load of its floorplan (note ``comparator-delay-line.rst``).
 
 Shunts on every node
 --------------------
