@@ -167,7 +167,7 @@ Figures come from the schematic unless they say extracted.
        integrates with trap, because gear needed 23 % more Newton
        iterations.
      - every channel bench at every corner and mismatch sample in the
-       README's whole run, none stopped; the reduced deck
+       README's whole run (commit beb54f1), none stopped; the reduced deck
        ``benches/quantiser.sp``
    * - R12
      - The CI run took 56 min 45 s, with a 42 µs function rerun for the
@@ -177,7 +177,8 @@ Figures come from the schematic unless they say extracted.
        test-mode deck (43.6 µs) side by side; the DAC fault is caught by
        LVS of the drawn array in seconds; the DAC driver shares one gate
        pair between the P and N plates of each bit (120 to 80 devices).
-     - the README's whole run (wall and CPU time)
+     - the README's whole run: 38 min 46 s on 8 cores and 261 CPU-minutes,
+       over the budget of 150 (pending, doc/failures/ci-cpu-time.rst)
    * - C4
      - The SAR bottom-plate switches came from two inverters in series, so
        both conducted for a gate delay at every SB edge and shorted VREF to

@@ -11,8 +11,10 @@ reset periods). The channel benches simulate about 765 µs in all (function
 3 × 42, gain 3 × 86.2, offset 9 × 23.6, recovery 3 × 25.6, common_mode
 3 × 30.6), about 200 CPU-minutes on an idle machine. With eight runs side by
 side, and the gain bench's two decks at once, each run took about 1.4 times
-its CPU time alone, so the whole run used 292 CPU-minutes in 43 minutes of
-wall time on 8 cores (clean clone of commit be7e992).
+its CPU time alone. The whole run used 292 CPU-minutes of user time in 43
+minutes of wall time on 8 cores (clean clone of commit be7e992), and 261
+CPU-minutes in 38 min 46 s after the comparator's delay line moved onto cmim
+units (clean clone of commit beb54f1).
 
 What was tried:
 

@@ -22,54 +22,82 @@ The design is described in [doc/channel.rst](doc/channel.rst), the review of
 its plan in [doc/design_review.rst](doc/design_review.rst), and each design
 failure met on the way in [doc/failures/](doc/failures/).
 
-Every block is a first cut in transistors (sg13_lv MOS and cap_cmim) and
-nothing is drawn yet. The real-number model, the drawn input array, the
-accumulator and the OpenROAD flow of the logic come later; `signoff/pending`
-lists them with every figure that is not met yet.
+Every block is a first cut in transistors (sg13_lv MOS and cap_cmim). The
+input array is drawn (`make core`), passes DRC and LVS, and its extracted
+netlist is simulated inside the loop; the other blocks are simulated as their
+schematics with estimated wire loads. The real-number model, the accumulator
+and the OpenROAD flow of the logic come later; `signoff/pending` lists them
+with every figure that is not met yet.
 
 ## Results
 
-The table is spec/table.md of the whole `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone of commit fe1f8f4 ("Trapezoidal integration for the channel transients"), on the schematic of every block: nothing is drawn or extracted yet. Worst is the worst corner's figure, and Least and Greatest span the corners and mismatch samples. That run ended SIGNOFF FAIL, and the rows that it could not measure are open in `signoff/pending` with their reasons.
+The table is spec/table.md of the whole `signoff run signoff/channel.toml`
+that `.ci/run` made on a clean clone of commit beb54f1 ("Comparator delay
+line on cmim units, so no stage kicks its output beyond the rails"), with an
+empty HOME. It ended SIGNOFF OPEN: every row that it measured is met, and
+the rows of the model and the OpenROAD flow, which have no bench yet, are
+open in `signoff/pending`. The noise stretch goal is missed at ff_hot (81.1
+nV/rtHz), where the extracted wiring at X raises the noise gain.
+Later commits changed only documents and the pending list. Worst is the worst
+corner's figure, and Least and Greatest span the corners, the crossed supply
+and temperature ends of the block rows, and the mismatch samples. "Input
+array extracted" marks the figures of benches that hold the input array, which
+they simulate as extracted from its layout. The same run gave SIGNOFF PASS for
+`signoff/input_array.toml` (DRC, LVS, extraction, the array's CAC to DAC ratio
+and the layout and schematic faults).
 
-Most rows that read "not measured" are runs that ngspice stopped with "timestep too small" as the comparator began a decision (see doc/failures/timestep-collapse.rst). The model, the agreement with it and the OpenROAD flow have no bench yet. Three changes came after that run and were not run whole again: the stability, noise and headroom benches went back to gear integration (run alone at ff_hot on the schematic, they give 92.2 and 90.4 degrees, 81.3 nV/rtHz and 28.6 mV), and the common-mode bench was made long enough for 10 valid codes a level (run alone, it read 0.1 LSB and 20.1 mV at ss_cold, 0 LSB and 22.8 mV at ff_hot, and stopped at tt).
+The whole `.ci/run` took 38 min 46 s of wall time on 8 cores and 261
+CPU-minutes of user time, over the budget of 150 CPU-minutes (`ci_cpu_time`
+in `signoff/pending`, and doc/failures/ci-cpu-time.rst). No single run took
+over 20 minutes: the longest were the gain decks and the function benches,
+17.6 to 19.2 minutes each with the other runs beside them. Run alone, a
+function bench at tt took 621 CPU-s for its 42 µs, about 15 CPU-s per
+simulated µs (schematic with the extracted array, before the last changes to
+the Gm and the comparator).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| mean code at +20 mV against ideal, typical | at most 0.5 | 0.03125 | LSB | tt | 0.03125 | 0.03125 | met on the schematic |
-| mean code at +20 mV against ideal | at most 0.5 | 0.03125 | LSB | tt | 0.03125 | 0.03125 | met on the schematic |
-| gain error from the mean codes at +40 mV and -40 mV, array extracted | at most 3 |  | % |  |  |  | not measured |
-| input-referred offset, shorted inputs | at most 1 |  | mV |  |  |  | not measured |
-| input-referred offset over mismatch | at most 1 |  | mV |  |  |  | not measured |
-| code error from the third loop sample after a 0 to +45 mV step | at most 1 |  | LSB |  |  |  | not measured |
-| input-referred thermal noise of the unchopped Gm at 1 MHz, with noise gain (.noise estimate) | at most 120 | 81.277 | nV/rtHz | ff_hot | 74.051 | 81.277 | met on the schematic |
-| stretch goal for the same noise | at most 80 | 81.277 | nV/rtHz | ff_hot | 74.051 | 81.277 | missed on the schematic (stretch) |
-| analog supply and reference power | at most 15 | 2.9405 | uW | tt | 2.9405 | 2.9405 | met on the schematic |
-| gain from the test charge against external-input gain | at most 3 |  | % |  |  |  | not measured |
+| mean code at +20 mV against ideal, typical | at most 0.5 | 0.09375 | LSB | tt | 0.09375 | 0.09375 | met on the schematic, input array extracted |
+| mean code at +20 mV against ideal | at most 0.5 | 0.09375 | LSB | tt | 0.0625 | 0.09375 | met on the schematic, input array extracted |
+| gain error from the mean codes at +40 mV and -40 mV, array extracted | at most 3 | 1.0417 | % | tt | 0.78125 | 1.0417 | met on the schematic, input array extracted |
+| input-referred offset, shorted inputs | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic, input array extracted |
+| input-referred offset over mismatch | at most 1 | 0.20833 | mV | tt sample 3 | 0 | 0.20833 | met on the schematic, input array extracted |
+| code error from the third loop sample after a 0 to +45 mV step | at most 1 | 0.875 | LSB | tt | 0.75 | 0.875 | met on the schematic, input array extracted |
+| input-referred thermal noise of the unchopped Gm at 1 MHz, with noise gain (.noise estimate) | at most 120 | 81.084 | nV/rtHz | ff_hot | 67.803 | 81.084 | met on the schematic, input array extracted |
+| stretch goal for the same noise | at most 80 | 81.084 | nV/rtHz | ff_hot | 67.803 | 81.084 | missed on the schematic, input array extracted (stretch) |
+| analog supply and reference power | at most 15 | 3.7585 | uW | tt | 3.7585 | 3.7585 | met on the schematic, input array extracted |
+| gain from the test charge against external-input gain | at most 3 | 0.7874 | % | ss_cold | 0.6579 | 0.7874 | met on the schematic, input array extracted |
 | SNDR in 500 Hz for an 80 mVpp 90 Hz sine, on the model | at least 60 |  | dB |  |  |  | not measured |
-| phase margin of the Gm in its auto-zero connection | at least 45 |  | deg |  |  |  | not measured |
-| phase margin of the common-mode loop | at least 45 |  | deg |  |  |  | not measured |
-| code error from the third valid code after a supply ramp from 0 V and the start-up reset, +20 mV | at most 1 | 0.5 | LSB | tt | 0.5 | 0.5 | met on the schematic |
+| phase margin of the Gm in its auto-zero connection | at least 45 | 92 | deg | ss_cold | 92 | 95.42 | met on the schematic |
+| phase margin of the common-mode loop | at least 45 | 88.32 | deg | ff_hot | 88.32 | 88.51 | met on the schematic |
+| code error from the third valid code after a supply ramp from 0 V and the start-up reset, +20 mV | at most 1 | 0.5 | LSB | tt | 0.5 | 0.5 | met on the schematic, input array extracted |
 | mean-code gain of the model against the transistors | at most 1 |  | % |  |  |  | not measured |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route and antenna violations | at most 0 |  | count |  |  |  | not measured |
-| smallest VDS less 4 UT over the Gm and cascode stack, LOP at VCM and VCM +- 0.1 V | at least 0 | 28.601 | mV | ff_hot | 28.601 | 68.262 | met on the schematic |
-| output resistance at LOP in the window connection | at least 100 | 124.7 | MOhm | ff_hot | 124.7 | 174.19 | met on the schematic |
-| differential loss of the integrator per period, hold and windows | at most 0.5 | 0.40322 | % | ff_hot | 0.30724 | 0.40322 | met on the schematic |
-| loop gain per period, in SAR LSB for one input LSB | at least 0.8, at most 1.2 | 1.1085 |  | ff_hot | 0.9258 | 1.1085 | met on the schematic |
-| LOP/LON common mode against VCM 10 periods after a common-mode kick | at most 20 | 9.5362 | mV | ff_hot | 6.081 | 9.5362 | met on the schematic |
-| size of that common-mode kick, so that the refresh row has something to pull back | at least 40 | 45.806 | mV | ss_cold | 45.806 | 55.541 | met on the schematic |
-| LOP/LON common mode against VCM in the first window after the start-up reset | at most 20 | 2.8347 | mV | ff_hot | 1.524 | 2.8347 | met on the schematic |
-| mean code at +20 mV against ideal, at +20 mV and at -20 mV input common mode | at most 0.5 |  | LSB |  |  |  | not measured |
-| LOP/LON common mode against VCM after 10 periods at each input common mode | at most 100 |  | mV |  |  |  | not measured |
-| CKC edge to a valid OUT for 3 mV of either sign, input common mode 0.40 V and 0.60 V | at most 45 | 37.148 | ns | ss_cold | 16.933 | 37.148 | met on the schematic |
+| smallest VDS less 4 UT over the Gm and cascode stack, LOP at VCM and VCM +- 0.1 V | at least 0 | 21.088 | mV | ss_cold | 21.088 | 35.306 | met on the schematic |
+| output resistance at LOP in the window connection | at least 100 | 117.99 | MOhm | ff_hot | 117.99 | 157.75 | met on the schematic |
+| differential loss of the integrator per period, hold and windows | at most 0.5 | 0.030247 | % | tt | 0.013922 | 0.030247 | met on the schematic |
+| loop gain per period, in SAR LSB for one input LSB | at least 0.8, at most 1.2 | 0.91325 |  | ss_cold | 0.91325 | 1.0767 | met on the schematic |
+| LOP/LON common mode against VCM 10 periods after a common-mode kick | at most 20 | 11.505 | mV | ff_hot | 7.6547 | 11.505 | met on the schematic |
+| size of that common-mode kick, so that the refresh row has something to pull back | at least 40 | 51.207 | mV | ss_cold | 51.207 | 59.174 | met on the schematic |
+| smallest VDS less 4 UT over the Gm and cascode stack, at 0 and 85 C by 1.08 and 1.32 V | at least 0 | 16.56 | mV | ff_hot temp=0 vdd=1.08 | 16.56 | 36.518 | met on the schematic |
+| output resistance at LOP, at 0 and 85 C by 1.08 and 1.32 V | at least 100 | 109.77 | MOhm | ss_cold temp=85 vdd=1.32 | 109.77 | 191.87 | met on the schematic |
+| differential loss of the integrator per period, at 0 and 85 C by 1.08 and 1.32 V | at most 0.5 | 0.063455 | % | ss_cold temp=85 vdd=1.08 | 2.3609e-05 | 0.063455 | met on the schematic |
+| loop gain per period in SAR LSB, at 0 and 85 C by 1.08 and 1.32 V | at least 0.8, at most 1.2 | 1.1398 |  | ff_hot temp=0 vdd=1.32 | 0.86999 | 1.1398 | met on the schematic |
+| LOP/LON common mode against VCM after the common-mode kick, at 0 and 85 C by 1.08 and 1.32 V | at most 20 | 12.469 | mV | ff_hot temp=0 vdd=1.32 | 6.5663 | 12.469 | met on the schematic |
+| size of the common-mode kick, at 0 and 85 C by 1.08 and 1.32 V | at least 40 | 48.332 | mV | ss_cold temp=85 vdd=1.32 | 48.332 | 62.677 | met on the schematic |
+| LOP/LON common mode against VCM in the first window after the start-up reset | at most 20 | 3.2032 | mV | ff_hot | 1.6541 | 3.2032 | met on the schematic, input array extracted |
+| mean code at +20 mV against ideal, at +20 mV and at -20 mV input common mode | at most 0.5 | 0.1 | LSB | tt | 0.1 | 0.1 | met on the schematic, input array extracted |
+| LOP/LON common mode against VCM after 10 periods at each input common mode | at most 100 | 31.175 | mV | ff_hot | 26.589 | 31.175 | met on the schematic, input array extracted |
+| CKC edge to a valid OUT for 3 mV of either sign, input common mode 0.40 V and 0.60 V | at most 45 | 37.577 | ns | ss_cold | 12.284 | 37.577 | met on the schematic |
 | wrong decisions of the SAR array and comparator over 25 decisions of five known inputs | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| differential charge returned to LOP/LON when the top plates reconnect | at most 1.5 | 0.17763 | fC | ff_hot | 0.08183 | 0.17763 | met on the schematic |
-| CAC against the DAC, from the balance codes at +40 mV and -40 mV (input_array and dac_driver) | at most 0.2 | 0.01588 | % | ff_hot | 1.4692e-06 | 0.01588 | met on the schematic |
-| input-side switch injection through the source resistance, referred to the input | at most 300 | 2.7252 | uV | ss_cold | 1.4517 | 2.7252 | met on the schematic |
-| DAC bottom plates settled to 0.1 % of VREF after a bit change | at most 30 | 17.178 | ns | ss_cold | 9.9845 | 17.178 | met on the schematic |
+| differential charge returned to LOP/LON when the top plates reconnect | at most 1.5 | 0.17171 | fC | ff_hot | 0.081545 | 0.17171 | met on the schematic |
+| CAC against the DAC, from the balance codes at +40 mV and -40 mV (input_array and dac_driver) | at most 0.2 | 0.041986 | % | tt | 0.030587 | 0.041986 | met on the schematic, input array extracted |
+| input-side switch injection through the source resistance, referred to the input | at most 300 | 6.224 | uV | ss_cold | 3.7622 | 6.224 | met on the schematic, input array extracted |
+| DAC bottom plates settled to 0.1 % of VREF after a bit change | at most 30 | 26.826 | ns | ss_cold | 16.541 | 26.826 | met on the schematic, input array extracted |
 
 ## Use
 
