@@ -100,7 +100,7 @@ rcm vcm lopl 1
 lcm lopl lopa {lhold}
 
 .nodeset v(lopa)={vcm} v(lona)={vcm} v(lopb)={vcm} v(lonb)={vcm}
-.nodeset v(xp)=0.15 v(xn)=0.15 v(xsw_a)=0.15 v(xgm.dnp)=0.15 v(xgm.dnn)=0.15
+.nodeset v(xp)=0.2 v(xn)=0.2 v(xsw_a)=0.2 v(xgm.dnp)=0.2 v(xgm.dnn)=0.2
 .nodeset v(spp)={vcm+0.15} v(spn)={vcm+0.15} v(snp)={vcm-0.25} v(snn)={vcm-0.25}
 
 .control

@@ -38,7 +38,9 @@ empty HOME. It ended SIGNOFF OPEN: every row that it measured is met, and
 the rows of the model and the OpenROAD flow, which have no bench yet, are
 open in `signoff/pending`. The noise stretch goal is missed at ff_hot (81.1
 nV/rtHz), where the extracted wiring at X raises the noise gain.
-Later commits changed only documents and the pending list. Worst is the worst
+Later commits changed only documents, the pending list and the operating-point
+guess of the stability bench, whose margins at the three corners stayed the
+same (`signoff sim`, schematic). Worst is the worst
 corner's figure, and Least and Greatest span the corners, the crossed supply
 and temperature ends of the block rows, and the mismatch samples. "Input
 array extracted" marks the figures of benches that hold the input array, which
