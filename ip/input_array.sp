@@ -34,7 +34,7 @@ XD3A X B3 cmim_quad $ 8 units
 XD3B X B3 cmim_quad
 XD2 X B2 cmim_quad $ 4 units
 XD1A X B1 cap_cmim w=3.5u l=3.5u $ 2 units
-XD1B X B1 cap_cmim w=3.5u l=3.5u
+XD1B X B1 cap_cmim w=3.5u l=3.5u $ array unit
 XD0 X B0 cap_cmim w=3.5u l=3.5u $ LSB, 1 unit
 XCTA X TB cmim_quad $ CT, 16 units
 XCTB X TB cmim_quad

@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] loopcodes.tcl]
 if {[catch {
     if {[catch {exec signoff sim signoff/channel.toml gain --corner tt 2>@1} output]} {
         puts [regsub {\nchild process exited abnormally$} $output {}]
+        error "the gain bench failed at tt"
     }
     set folder build/signoff/channel.sim.gain/spec/gain/tt
     set records {}
