@@ -35,12 +35,20 @@ set floorplan {
     {T d 4 3 A A}
 }
 
-# bit lines: track order under every column, and the net of each side
+# Bottom-plate nets of each side. A column carries a track only for the
+# groups that it holds, ordered from the CAC edge to the MSB edge. The side
+# buses run outward from the units in their own order, which puts a short
+# bus (bits 0 to 2) beside each bus that spans the whole array.
 set groups {A 4 3 2 1 0 T}
 set nets(P) {AP BP4 BP3 BP2 BP1 BP0 TBP}
 set nets(N) {AN BN4 BN3 BN2 BN1 BN0 TBN}
-set track_pitch 0.6
-set bus_pitch 0.5
+set track_order {A T 0 1 2 3 4}
+set bus_order {A 0 T 1 3 2 4}
+set track_width 0.2
+set track_reach 2.1
+set msb_gap 1.6
+set bus_inner 1.5
+set bus_outer -2.0
 
 # switch block, left of the array and centred on it
 set switch_columns {-17.0 -14.5 -12.0}
@@ -95,18 +103,86 @@ proc group_at {column row} {
     return [lindex $::floorplan $row $k]
 }
 
-proc track_x {column group} {
-    set t [lsearch $::groups $group]
-    return [expr {($column + 1) * $::pitch + ($t - 3) * $::track_pitch}]
+# An empty column of dummies splits the two middle columns (both side N), so
+# that each side has two columns that face AVSS top plates.
+set centre_slot [expr {$columns / 2 + 1}]
+
+proc column_x {column} {
+    return [expr {($column + 1 + ($column >= $::columns / 2)) * $::pitch}]
 }
 
-# bus line of a group in the dummy row of its side, A nearest the units
-proc bus_y {side group} {
-    set t [lsearch $::groups $group]
-    if {$side eq "P"} {
-        return [expr {-($t - 3) * $::bus_pitch}]
+proc groups_in {column} {
+    set present {}
+    for {set row 0} {$row < $::rows} {incr row} {
+        set group [group_at $column $row]
+        if {$group ne "d" && $group ni $present} {
+            lappend present $group
+        }
     }
-    return [expr {($::rows + 1) * $::pitch + ($t - 3) * $::bus_pitch}]
+    set ordered {}
+    foreach group $::track_order {
+        if {$group in $present} {
+            lappend ordered $group
+        }
+    }
+    return $ordered
+}
+
+# Positions from low to high for an ordered list of groups, one step
+# between neighbours and msb_gap steps ahead of the MSB.
+proc spread {names low high} {
+    set steps {}
+    set total 0.0
+    foreach name [lrange $names 1 end] {
+        set step [expr {$name eq "4" ? $::msb_gap : 1.0}]
+        lappend steps $step
+        set total [expr {$total + $step}]
+    }
+    set unit [expr {($high - $low) / $total}]
+    set position $low
+    set positions [dict create [lindex $names 0] $position]
+    foreach name [lrange $names 1 end] step $steps {
+        set position [expr {$position + $step * $unit}]
+        dict set positions $name $position
+    }
+    return $positions
+}
+
+# The MSB track sits on the left edge of even columns and the right edge of
+# odd ones. Across every gap between columns the MSB tracks of one side then
+# face each other (or a dummy column), and the CAC tracks face CAC tracks.
+proc track_x {column group} {
+    set offsets [spread [groups_in $column] [expr {-$::track_reach}] $::track_reach]
+    set offset [dict get $offsets $group]
+    if {$column % 2 == 0} {
+        set offset [expr {-$offset}]
+    }
+    return [expr {[column_x $column] + $offset}]
+}
+
+proc track_layer {column group} {
+    set slot [lsearch [groups_in $column] $group]
+    return [expr {($slot + $column) % 2 == 0 ? "m3" : "m2"}]
+}
+
+# bus line of a group under the dummy row of its side, A nearest the units
+proc bus_y {side group} {
+    set y [dict get [spread $::bus_order $::bus_inner $::bus_outer] $group]
+    if {$side eq "P"} {
+        return $y
+    }
+    return [expr {($::rows + 1) * $::pitch - $y}]
+}
+
+# lowest and highest row of a group in a column
+proc rows_of {column group} {
+    set found {}
+    for {set row 0} {$row < $::rows} {incr row} {
+        if {[group_at $column $row] eq $group} {
+            lappend found $row
+        }
+    }
+    return [list [lindex $found 0] [lindex $found end]]
 }
 
 # kit generators: one unit cell and one switch cell
@@ -125,18 +201,28 @@ select cell switch_template
 delete
 select clear
 
-# units, with a ring of dummies (i, j count the ring)
+# units, with a ring of dummies and the dummy column in the middle (i, j
+# count the slots)
 set top_ring [expr {($rows + 1) * $pitch}]
-set right_ring [expr {($columns + 1) * $pitch}]
+set right_ring [expr {($columns + 2) * $pitch}]
+set centre_x [expr {$centre_slot * $pitch}]
+
+# A Metal4 sheet on AVSS lies between the tracks and the bottom plates, with
+# a hole around each unit's pad. Without it a track couples to the plate of
+# every unit that it passes under, and a TopMetal1 strap sees the tracks
+# through the gaps between unit rows.
+set sheet_bottom [expr {0.5 * $pitch - 0.75}]
+set sheet_top [expr {($rows + 0.5) * $pitch + 0.75}]
+rect m4 -1.5 $sheet_bottom [expr {$right_ring + 1.5}] $sheet_top
 for {set j 0} {$j <= $rows + 1} {incr j} {
-    for {set i 0} {$i <= $columns + 1} {incr i} {
+    for {set i 0} {$i <= $columns + 2} {incr i} {
         set x [expr {$i * $pitch}]
         set y [expr {$j * $pitch}]
-        if {$i == 0 || $j == 0 || $i == $columns + 1 || $j == $rows + 1} {
+        if {$i == 0 || $j == 0 || $i == $columns + 2 || $j == $rows + 1 || $i == $centre_slot} {
             place $unit_cell dummy_${i}_$j $x $y
             continue
         }
-        set column [expr {$i - 1}]
+        set column [expr {$i - 1 - ($i > $centre_slot)}]
         set row [expr {$j - 1}]
         set group [group_at $column $row]
         set side [side_of $column]
@@ -148,23 +234,35 @@ for {set j 0} {$j <= $rows + 1} {incr j} {
             rect m6 [expr {$x - 0.82}] [expr {min($y, $ring_y)}] [expr {$x + 0.82}] [expr {max($y, $ring_y)}]
             continue
         }
-        # Metal3 track up to a Metal4 pad and on to the bottom plate
+        # track up to a Metal4 pad and on to the bottom plate, the vias below
+        # Metal4 on the side of the track's bus
         set x [track_x $column $group]
-        via via3 $x [expr {$y - 0.45}] 0.3
+        set toward [expr {$side eq "P" ? -1 : 1}]
+        if {[track_layer $column $group] eq "m2"} {
+            via via2 $x [expr {$y + $toward * 0.9}] 0.3
+            rect m3 [expr {$x - 0.15}] [expr {$y + min($toward * 0.3, $toward * 1.05)}] \
+                [expr {$x + 0.15}] [expr {$y + max($toward * 0.3, $toward * 1.05)}]
+        }
+        box values [um [expr {$x - 0.4}]] [um [expr {$y - 0.85}]] [um [expr {$x + 0.4}]] [um [expr {$y + 0.85}]]
+        erase m4
+        via via3 $x [expr {$y + $toward * 0.45}] 0.3
         rect m4 [expr {$x - 0.15}] [expr {$y - 0.6}] [expr {$x + 0.15}] [expr {$y + 0.6}]
-        via via4 $x [expr {$y + 0.45}] 0.3
+        via via4 $x [expr {$y - $toward * 0.45}] 0.3
     }
 }
 
-# dummy ring: bottom plates on Metal5, top plates on TopMetal1, both AVSS
+# dummy ring and middle column: bottom plates on Metal5, top plates on
+# TopMetal1, both AVSS
 rect m5 -2.35 -2.35 [expr {$right_ring + 2.35}] 2.35
 rect m5 -2.35 [expr {$top_ring - 2.35}] [expr {$right_ring + 2.35}] [expr {$top_ring + 2.35}]
 rect m5 -2.35 -2.35 2.35 [expr {$top_ring + 2.35}]
 rect m5 [expr {$right_ring - 2.35}] -2.35 [expr {$right_ring + 2.35}] [expr {$top_ring + 2.35}]
+rect m5 [expr {$centre_x - 2.35}] 0 [expr {$centre_x + 2.35}] $top_ring
 rect m6 0 -0.82 $right_ring 0.82
 rect m6 0 [expr {$top_ring - 0.82}] $right_ring [expr {$top_ring + 0.82}]
 rect m6 -0.82 0 0.82 $top_ring
 rect m6 [expr {$right_ring - 0.82}] 0 [expr {$right_ring + 0.82}] $top_ring
+rect m6 [expr {$centre_x - 0.82}] 0 [expr {$centre_x + 0.82}] $top_ring
 
 # Ring plates tied together outside the ring, where TopMetal1 keeps 0.6 um
 # from every MIM, and linked to the ring's TopMetal1 through dummy rows.
@@ -177,34 +275,52 @@ foreach j {4 9 10 15} {
     rect m6 -5.0 [expr {$j * $pitch - 0.82}] 0 [expr {$j * $pitch + 0.82}]
 }
 
-# Bit lines: seven Metal3 tracks under every column, run to Metal4 buses
-# under the dummy row of their side (P below, N above). Every gap between unit
-# rows gets a Metal4 strip on AVSS, because a TopMetal1 strap above the gap
-# would otherwise see each track once a row whatever its bit's unit count.
+# Bit lines: each column carries tracks for its own groups only, from the bus
+# of its side (P below, N above) to the group's farthest unit. Neighbouring
+# tracks take turns on Metal3 and Metal2, and so do the edge tracks of
+# neighbouring columns.
+set bus_east [dict create]
 for {set column 0} {$column < $columns} {incr column} {
     set side [side_of $column]
-    foreach group $groups {
+    set inward [expr {$side eq "P" ? 1 : -1}]
+    foreach group [groups_in $column] {
         set x [track_x $column $group]
+        set layer [track_layer $column $group]
         set bus [bus_y $side $group]
-        if {$side eq "P"} {
-            rect m3 [expr {$x - 0.15}] [expr {$bus - 0.14}] [expr {$x + 0.15}] [expr {$rows * $pitch + 0.6}]
+        lassign [rows_of $column $group] lowest highest
+        set far [expr {($side eq "P" ? $highest : $lowest) + 1}]
+        set half [expr {$track_width / 2.0}]
+        if {$layer eq "m2"} {
+            set start [expr {$bus + $inward * 0.3}]
+            set end [expr {$far * $pitch - $inward * 0.75}]
+            via via2 $x [expr {$bus + $inward * 0.45}] 0.3
+            rect m3 [expr {$x - 0.15}] [expr {min($bus, $bus + $inward * 0.6)}] \
+                [expr {$x + 0.15}] [expr {max($bus, $bus + $inward * 0.6)}]
         } else {
-            rect m3 [expr {$x - 0.15}] [expr {$pitch - 0.6}] [expr {$x + 0.15}] [expr {$bus + 0.14}]
+            set start [expr {$bus - $inward * 0.14}]
+            set end [expr {$far * $pitch - $inward * 0.3}]
         }
+        rect $layer [expr {$x - $half}] [expr {min($start, $end)}] [expr {$x + $half}] [expr {max($start, $end)}]
         rect via3 [expr {$x - 0.15}] [expr {$bus - 0.14}] [expr {$x + 0.15}] [expr {$bus + 0.14}]
+        set key $side$group
+        if {![dict exists $bus_east $key] || [dict get $bus_east $key] < $x + 0.15} {
+            dict set bus_east $key [expr {$x + 0.15}]
+        }
     }
 }
-set bus_east [expr {$columns * $pitch + 3 * $track_pitch + 0.15}]
+
+# Metal4 buses from the ports on the left to the last track of the group
 foreach side {P N} {
     foreach group $groups {
         set y [bus_y $side $group]
         set west [expr {$group eq "A" ? -7.05 : -5.0}]
-        rect m4 $west [expr {$y - 0.14}] $bus_east [expr {$y + 0.14}]
+        rect m4 $west [expr {$y - 0.1}] [dict get $bus_east $side$group] [expr {$y + 0.1}]
     }
 }
+
+# the sheet's ties to the dummy ring, once a gap between unit rows
 for {set gap 0} {$gap <= $rows} {incr gap} {
     set y [expr {($gap + 0.5) * $pitch}]
-    rect m4 -1.5 [expr {$y - 0.75}] [expr {$right_ring + 1.5}] [expr {$y + 0.75}]
     rect via4 -1.3 [expr {$y - 0.5}] -0.3 [expr {$y + 0.5}]
     rect via4 [expr {$right_ring + 0.3}] [expr {$y - 0.5}] [expr {$right_ring + 1.3}] [expr {$y + 0.5}]
 }
@@ -214,7 +330,7 @@ for {set gap 0} {$gap <= $rows} {incr gap} {
 set xp_bus [expr {$top_ring + 2.9}]
 set xn_bus -2.9
 for {set column 0} {$column < $columns} {incr column} {
-    set x [expr {($column + 1) * $pitch}]
+    set x [column_x $column]
     set first 0
     set last [expr {$rows - 1}]
     if {[group_at $column $first] eq "d"} {incr first}
@@ -230,8 +346,10 @@ for {set column 0} {$column < $columns} {incr column} {
         rect m7 [expr {$x - 1.0}] [expr {$xn_bus - 3.0}] [expr {$x + 1.0}] [expr {$y + 0.95}]
     }
 }
-rect m7 [expr {$pitch - 1.0}] $xp_bus [expr {$columns * $pitch + 1.0}] [expr {$xp_bus + 3.0}]
-rect m7 [expr {$pitch - 1.0}] [expr {$xn_bus - 3.0}] [expr {$columns * $pitch + 1.0}] $xn_bus
+set x_west [expr {[column_x 0] - 1.0}]
+set x_east [expr {[column_x [expr {$columns - 1}]] + 1.0}]
+rect m7 $x_west $xp_bus $x_east [expr {$xp_bus + 3.0}]
+rect m7 $x_west [expr {$xn_bus - 3.0}] $x_east $xn_bus
 
 # input chopper and reference switches: side P below the centre line, side N
 # mirrored above it, gates facing each other
@@ -299,8 +417,8 @@ via via1 $tap_x $line(AVSSN) 0.3
 # ports, in the order of the schematic
 pin INP m3 -19.5 $centre 1
 pin INN m3 -20.1 $centre 2
-pin XP m7 [expr {($columns + 1) * $pitch / 2.0}] [expr {$xp_bus + 1.5}] 3
-pin XN m7 [expr {($columns + 1) * $pitch / 2.0}] [expr {$xn_bus - 1.5}] 4
+pin XP m7 $centre_x [expr {$xp_bus + 1.5}] 3
+pin XN m7 $centre_x [expr {$xn_bus - 1.5}] 4
 set index 5
 foreach side {P N} {
     foreach group {4 3 2 1 0} net [lrange $nets($side) 1 5] {
