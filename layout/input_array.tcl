@@ -38,12 +38,14 @@ set floorplan {
 # Bottom-plate nets of each side. A column carries a track only for the
 # groups that it holds, ordered from the CAC edge to the MSB edge. The side
 # buses run outward from the units in their own order, which puts a short
-# bus (bits 0 to 2) beside each bus that spans the whole array.
+# bus (bits 0 to 2) beside each bus that spans the whole array. The CT bus
+# lies outermost, nearest the other side's X bus, because CT holds still
+# while the loop runs.
 set groups {A 4 3 2 1 0 T}
 set nets(P) {AP BP4 BP3 BP2 BP1 BP0 TBP}
 set nets(N) {AN BN4 BN3 BN2 BN1 BN0 TBN}
 set track_order {A T 0 1 2 3 4}
-set bus_order {A 0 T 1 3 2 4}
+set bus_order {A 0 3 1 4 2 T}
 set track_width 0.2
 set track_reach 2.1
 set msb_gap 1.6
@@ -129,12 +131,12 @@ proc groups_in {column} {
 }
 
 # Positions from low to high for an ordered list of groups, one step
-# between neighbours and msb_gap steps ahead of the MSB.
+# between neighbours and msb_gap steps on either side of the MSB.
 proc spread {names low high} {
     set steps {}
     set total 0.0
-    foreach name [lrange $names 1 end] {
-        set step [expr {$name eq "4" ? $::msb_gap : 1.0}]
+    foreach previous [lrange $names 0 end-1] name [lrange $names 1 end] {
+        set step [expr {"4" in [list $previous $name] ? $::msb_gap : 1.0}]
         lappend steps $step
         set total [expr {$total + $step}]
     }
