@@ -46,14 +46,17 @@ $(BUILD)/extracted/input_array.spice: $(CORE)/input_array.gds
 	signoff extract signoff/input_array.toml input_array
 
 # Netgen reads an inline $ comment as a node, and keeps dummies with both
-# plates on AVSS, so both are taken out of its copies first.
+# plates on AVSS, so both are taken out of its copies first. Netgen prints
+# "Circuits match uniquely" even when device sizes differ, so its property
+# errors are checked apart.
 $(CORE)/lvs.ok: $(CORE)/input_array.lvs.spice ip/input_array.sp
 	rm -f $@
 	sed 's/[[:space:]]\$$ .*//' ip/input_array.sp > $(CORE)/schematic.spice
 	awk '!($$4 == "cap_cmim" && $$2 == $$3)' $(CORE)/input_array.lvs.spice > $(CORE)/layout.spice
 	cd $(CORE) && netgen -batch lvs "layout.spice input_array" "schematic.spice input_array" \
 	  $(NETGEN_SETUP) lvs.report > netgen.log 2>&1 || { cat netgen.log; exit 1; }
-	grep -q 'Circuits match uniquely' $(CORE)/lvs.report || { tail -n 40 $(CORE)/lvs.report; exit 1; }
+	grep -q '^Final result: Circuits match uniquely\.$$' $(CORE)/lvs.report || { tail -n 40 $(CORE)/lvs.report; exit 1; }
+	! grep -qi 'property errors' $(CORE)/lvs.report || { grep -B1 'delta=' $(CORE)/lvs.report; echo "LVS: property errors in $(CORE)/lvs.report"; exit 1; }
 	touch $@
 
 doc/input_array.png: $(CORE)/input_array.gds layout/picture.py
