@@ -12,10 +12,12 @@ vsrc vsrc 0 {vdd}
 bib vsrc ibias i='ibref*(temper+273.15)/300.15'
 
 * input through 10 kOhm with 1 pF at each pin
+* The source resistors are the electrode's, so their noise is left out of the
+* channel's figure.
 vcmi inn_s 0 0
 vin inp_s inn_s dc 0 ac 1
-rsp inp_s inp 10k
-rsn inn_s inn 10k
+rsp inp_s inp 10k noisy=0
+rsn inn_s inn 10k noisy=0
 cpp inp 0 1p
 cpn inn 0 1p
 
@@ -37,9 +39,10 @@ xgm xp xn lop lon spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdda 0 g
 xlf spp spn snp snn lop lon rst vcp vcn vcm vdda 0 loop_filter
 xsar lop lon topp topn smp sbh sbh sbh sbh sbh sbh sbh sbh vref vdda 0 sar_array
 
-* wire loads of the channel
-xwxp xp 0 cparasitic c=12f
-xwxn xn 0 cparasitic c=12f
+* wire loads of the channel, as in ip/channel.sp (the array's own buses are in
+* its extracted netlist)
+xwxp xp 0 cparasitic c=4f
+xwxn xn 0 cparasitic c=4f
 xwlop lop 0 cparasitic c=25f
 xwlon lon 0 cparasitic c=25f
 xwtopp topp 0 cparasitic c=8f
@@ -91,5 +94,9 @@ setplot noise1
 * inoise_spectrum is already a density in V/rtHz
 let vn_nv = vecmax(inoise_spectrum)*1e9
 echo "vn_nv = $&vn_nv"
+* The channel integrates half of each period, so its own input noise is the
+* unchopped figure times sqrt(2).
+let channel_vn_nv = vn_nv*sqrt(2)
+echo "channel_vn_nv = $&channel_vn_nv"
 .endc
 .end
