@@ -20,6 +20,9 @@ $(BUILD)/sequencer_ngspice.so: rtl/sequencer_ngspice.v rtl/sequencer.sv
 	cd $(BUILD)/vlnggen && rm -rf sequencer_ngspice_obj_dir && \
 	  ngspice vlnggen ../../rtl/sequencer_ngspice.v ../../rtl/sequencer.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $(BUILD)/vlnggen/sequencer_ngspice.so || { cat $(BUILD)/vlnggen/vlnggen.log; exit 1; }
+	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,out_bits,29,0)' 'VL_DATA(,out_complements,25,0)' \
+	  | cmp -s - $(BUILD)/vlnggen/sequencer_ngspice_obj_dir/outputs.h \
+	  || { echo "vlnggen changed the order of the sequencer's outputs:"; cat $(BUILD)/vlnggen/sequencer_ngspice_obj_dir/outputs.h; exit 1; }
 	cp $(BUILD)/vlnggen/sequencer_ngspice.so $@
 
 # the drawn input array: layout, LVS against the schematic, C-only extraction, picture

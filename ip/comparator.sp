@@ -1,11 +1,12 @@
 * StrongARM comparator with SR latch, fired by a delayed pulse on each CKC edge
-.subckt comparator INP INN CKC OUT VDDA AVSS
+.subckt comparator INP INN CKC CKC_N OUT VDDA AVSS
 
-* clock input buffer
+* clock input buffers, one for each polarity of CKC, so both edges of the
+* edge detector start together
 xck_n1 ck_b CKC AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, light load on CKC
 xck_p1 ck_b CKC VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum
-xck_n2 ck ck_b AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the delay line and a NAND
-xck_p2 ck ck_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
+xck_n2 ck CKC_N AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the delay line and a NAND
+xck_p2 ck CKC_N VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 
 * delay line
 * Four inverters, each on a cmim unit of about 24 fF, give about 14 ns at tt.

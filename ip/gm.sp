@@ -1,41 +1,38 @@
 * gm: chopped current-reuse Gm with auto-zero and switched-capacitor CMFB
 
-.subckt gm XP XN LOP LON SPP SPN SNP SNN AZ OCA OCB SMP RST VTREP VBP VDMP VCM VDDA AVSS
+.subckt gm XP XN LOP LON SPP SPN SNP SNN AZ AZ_N OCA OCA_N OCB OCB_N WIN WIN_N DUMP_N
++ SMP SMP_N RST VTREP VBP VDMP VCM VDDA AVSS
 
 * control buffers
+* The sequencer supplies both polarities of every control and the decoded
+* window and dump, so each gate signal is one inverter from its line.
 xiaz1n azb AZ AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ buffer, minimum length, a few switch gates in about 1 ns
 xiaz1p azb AZ VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
-xiaz2n az_buf azb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xiaz2p az_buf azb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xiaz2n az_buf AZ_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiaz2p az_buf AZ_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 * own buffer for the X switches, so the stability bench can open the AZ loop there
-xiaz3n azx azb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xiaz3p azx azb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xiaz3n azx AZ_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiaz3p azx AZ_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 xioa1n ocab OCA AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xioa1p ocab OCA VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
-xioa2n oca_buf ocab AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xioa2p oca_buf ocab VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xioa2n oca_buf OCA_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xioa2p oca_buf OCA_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 xiob1n ocbb OCB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xiob1p ocbb OCB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
-xiob2n ocb_buf ocbb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xiob2p ocb_buf ocbb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xiob2n ocb_buf OCB_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiob2p ocb_buf OCB_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 xism1n smpb SMP AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xism1p smpb SMP VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
-xism2n smp_buf smpb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xism2p smp_buf smpb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xism2n smp_buf SMP_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xism2p smp_buf SMP_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 xirs1n rstb RST AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xirs1p rstb RST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
-
-* window decode: winb = nor(oca, ocb), dump = nor(az, win)
-xnw1p nw1 oca_buf VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ series pair of the NOR, twice the inverter PMOS
-xnw2p winb ocb_buf nw1 VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xnw1p
-xnw1n winb oca_buf AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xnw2n winb ocb_buf AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xiwn win winb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xiwp win winb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
-xnd1p nd1 az_buf VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xnw1p
-xnd2p dump win nd1 VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xnw1p
-xnd1n dump az_buf AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xnd2n dump win AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiwbn winb WIN AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiwbp winb WIN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xiwn win WIN_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiwp win WIN_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xidn dump DUMP_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xidp dump DUMP_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 
 * tails, steered at the drain
 * The tail gates stay put and their drains are switched, because a tail gate

@@ -1,11 +1,12 @@
 * 5-bit top-plate-sampled SAR array, one 16-unit array per side
-.subckt sar_array LOP LON TOPP TOPN SMP SBP3 SBP2 SBP1 SBP0 SBN3 SBN2 SBN1 SBN0 VREF VDDA AVSS
+.subckt sar_array LOP LON TOPP TOPN SMP SMP_N SBP3 SBP2 SBP1 SBP0 SBN3 SBN2 SBN1 SBN0
++ SBP3_N SBP2_N SBP1_N SBP0_N SBN3_N SBN2_N SBN1_N SBN0_N VREF VDDA AVSS
 
 * sample switch drive
 xsmp_n1 smp_b SMP AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, light load on SMP
 xsmp_p1 smp_b SMP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS, drives two PMOS gates
-xsmp_n2 smp_t smp_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ drives two NMOS gates in about 0.2 ns
-xsmp_p2 smp_t smp_b VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
+xsmp_n2 smp_t SMP_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ drives two NMOS gates in about 0.2 ns
+xsmp_p2 smp_t SMP_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
 
 * sample switches
 * The top plates sit between 0.35 and 0.65 V, where neither device alone conducts well at ss_cold,
@@ -23,13 +24,12 @@ xwire_n TOPN AVSS cparasitic c=4f
 * bottom-plate drivers
 * VREF is only 0.1 V above AVSS, so both bottom-plate switches are NMOS. One size serves every bit
 * because even the 8-unit plate settles in under 1 ns through VREF's 500 Ohm.
-* The AVSS switch gate is a NOR of the bit and the VREF switch gate, which rises through a weak
+* The VREF switch gate is an inverter of the bit's complement, which the sequencer supplies, and
+* the AVSS switch gate is a NOR of the bit and the VREF switch gate, which rises through a weak
 * pull-up, so the two switches never conduct together. With complementary inverters on the two
 * gates both conducted at every edge and shorted VREF to AVSS.
-xbp3_n1 bp3_b SBP3 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
-xbp3_p1 bp3_b SBP3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS
-xbp3_n2 bp3_t bp3_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
-xbp3_p2 bp3_t bp3_b VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
+xbp3_n2 bp3_t SBP3_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
+xbp3_p2 bp3_t SBP3_N VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
 xbp3_g1 bp3_m SBP3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR of the bit and the VREF gate
 xbp3_g2 bp3_g bp3_t bp3_m VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR, series pair
 xbp3_g3 bp3_g SBP3 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ AVSS switch off one gate after the bit
@@ -37,10 +37,8 @@ xbp3_g4 bp3_g bp3_t AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ holds the AVSS gate
 xbp3_ref VREF bp3_t bp3 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 xbp3_gnd bp3 bp3_g AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 
-xbp2_n1 bp2_b SBP2 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
-xbp2_p1 bp2_b SBP2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS
-xbp2_n2 bp2_t bp2_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
-xbp2_p2 bp2_t bp2_b VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
+xbp2_n2 bp2_t SBP2_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
+xbp2_p2 bp2_t SBP2_N VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
 xbp2_g1 bp2_m SBP2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR of the bit and the VREF gate
 xbp2_g2 bp2_g bp2_t bp2_m VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR, series pair
 xbp2_g3 bp2_g SBP2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ AVSS switch off one gate after the bit
@@ -48,10 +46,8 @@ xbp2_g4 bp2_g bp2_t AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ holds the AVSS gate
 xbp2_ref VREF bp2_t bp2 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 xbp2_gnd bp2 bp2_g AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 
-xbp1_n1 bp1_b SBP1 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
-xbp1_p1 bp1_b SBP1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS
-xbp1_n2 bp1_t bp1_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
-xbp1_p2 bp1_t bp1_b VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
+xbp1_n2 bp1_t SBP1_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
+xbp1_p2 bp1_t SBP1_N VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
 xbp1_g1 bp1_m SBP1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR of the bit and the VREF gate
 xbp1_g2 bp1_g bp1_t bp1_m VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR, series pair
 xbp1_g3 bp1_g SBP1 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ AVSS switch off one gate after the bit
@@ -59,10 +55,8 @@ xbp1_g4 bp1_g bp1_t AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ holds the AVSS gate
 xbp1_ref VREF bp1_t bp1 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 xbp1_gnd bp1 bp1_g AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 
-xbp0_n1 bp0_b SBP0 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
-xbp0_p1 bp0_b SBP0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS
-xbp0_n2 bp0_t bp0_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
-xbp0_p2 bp0_t bp0_b VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
+xbp0_n2 bp0_t SBP0_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
+xbp0_p2 bp0_t SBP0_N VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
 xbp0_g1 bp0_m SBP0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR of the bit and the VREF gate
 xbp0_g2 bp0_g bp0_t bp0_m VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR, series pair
 xbp0_g3 bp0_g SBP0 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ AVSS switch off one gate after the bit
@@ -70,10 +64,8 @@ xbp0_g4 bp0_g bp0_t AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ holds the AVSS gate
 xbp0_ref VREF bp0_t bp0 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 xbp0_gnd bp0 bp0_g AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 
-xbn3_n1 bn3_b SBN3 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
-xbn3_p1 bn3_b SBN3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS
-xbn3_n2 bn3_t bn3_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
-xbn3_p2 bn3_t bn3_b VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
+xbn3_n2 bn3_t SBN3_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
+xbn3_p2 bn3_t SBN3_N VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
 xbn3_g1 bn3_m SBN3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR of the bit and the VREF gate
 xbn3_g2 bn3_g bn3_t bn3_m VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR, series pair
 xbn3_g3 bn3_g SBN3 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ AVSS switch off one gate after the bit
@@ -81,10 +73,8 @@ xbn3_g4 bn3_g bn3_t AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ holds the AVSS gate
 xbn3_ref VREF bn3_t bn3 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 xbn3_gnd bn3 bn3_g AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 
-xbn2_n1 bn2_b SBN2 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
-xbn2_p1 bn2_b SBN2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS
-xbn2_n2 bn2_t bn2_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
-xbn2_p2 bn2_t bn2_b VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
+xbn2_n2 bn2_t SBN2_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
+xbn2_p2 bn2_t SBN2_N VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
 xbn2_g1 bn2_m SBN2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR of the bit and the VREF gate
 xbn2_g2 bn2_g bn2_t bn2_m VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR, series pair
 xbn2_g3 bn2_g SBN2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ AVSS switch off one gate after the bit
@@ -92,10 +82,8 @@ xbn2_g4 bn2_g bn2_t AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ holds the AVSS gate
 xbn2_ref VREF bn2_t bn2 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 xbn2_gnd bn2 bn2_g AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 
-xbn1_n1 bn1_b SBN1 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
-xbn1_p1 bn1_b SBN1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS
-xbn1_n2 bn1_t bn1_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
-xbn1_p2 bn1_t bn1_b VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
+xbn1_n2 bn1_t SBN1_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
+xbn1_p2 bn1_t SBN1_N VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
 xbn1_g1 bn1_m SBN1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR of the bit and the VREF gate
 xbn1_g2 bn1_g bn1_t bn1_m VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR, series pair
 xbn1_g3 bn1_g SBN1 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ AVSS switch off one gate after the bit
@@ -103,10 +91,8 @@ xbn1_g4 bn1_g bn1_t AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ holds the AVSS gate
 xbn1_ref VREF bn1_t bn1 AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 xbn1_gnd bn1 bn1_g AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ about 2 kOhm at ss_cold
 
-xbn0_n1 bn0_b SBN0 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum buffer
-xbn0_p1 bn0_b SBN0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS
-xbn0_n2 bn0_t bn0_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
-xbn0_p2 bn0_t bn0_b VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
+xbn0_n2 bn0_t SBN0_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ VREF switch off fast
+xbn0_p2 bn0_t SBN0_N VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u $ weak: the VREF gate rises after the AVSS gate has fallen
 xbn0_g1 bn0_m SBN0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR of the bit and the VREF gate
 xbn0_g2 bn0_g bn0_t bn0_m VDDA sg13_lv_pmos w=0.3u l=0.13u $ NOR, series pair
 xbn0_g3 bn0_g SBN0 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ AVSS switch off one gate after the bit

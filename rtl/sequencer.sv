@@ -6,7 +6,10 @@
 // bank whose XOR is the state, each bank loaded with the next state XOR the
 // other bank. Reset (RST_N low, then 4 periods, also on test-mode entry and
 // exit) holds the analog blocks in auto-zero, and CODE_VALID masks the first
-// 3 codes after every reset and test-pattern change.
+// 3 codes after every reset and test-pattern change. Every control that
+// switches within a period also leaves as its complement, and the Gm's window
+// and dump decode is made here, so each analog block needs one inverter a
+// control line and all of an edge's gate signals move together.
 
 module sequencer (
   input  logic       clk,
@@ -29,7 +32,22 @@ module sequencer (
   output logic       rst,
   output logic [3:0] sbp,
   output logic [3:0] sbn,
-  output logic       ckc
+  output logic       ckc,
+  output logic       iso_n,
+  output logic       cha_n,
+  output logic       chb_n,
+  output logic       tp_n,
+  output logic       tn_n,
+  output logic       az_n,
+  output logic       oca_n,
+  output logic       ocb_n,
+  output logic       win,
+  output logic       win_n,
+  output logic       dump_n,
+  output logic       smp_n,
+  output logic [3:0] sbp_n,
+  output logic [3:0] sbn_n,
+  output logic       ckc_n
 );
 
   localparam int RESET_PERIODS = 4;
@@ -246,5 +264,22 @@ module sequencer (
   assign sbp        = state.sbp;
   assign sbn        = state.sbn;
   assign ckc        = state.ckc;
+
+  // complements and the Gm decode
+  assign iso_n  = ~state.iso;
+  assign cha_n  = ~state.cha;
+  assign chb_n  = ~state.chb;
+  assign tp_n   = ~state.tp;
+  assign tn_n   = ~state.tn;
+  assign az_n   = ~state.az;
+  assign oca_n  = ~state.oca;
+  assign ocb_n  = ~state.ocb;
+  assign win    = state.oca | state.ocb;
+  assign win_n  = ~(state.oca | state.ocb);
+  assign dump_n = state.az | state.oca | state.ocb;
+  assign smp_n  = ~state.smp;
+  assign sbp_n  = ~state.sbp;
+  assign sbn_n  = ~state.sbn;
+  assign ckc_n  = ~state.ckc;
 
 endmodule
