@@ -11,6 +11,7 @@ module loop_logic (
   output logic        cha,
   output logic        chb,
   output logic [4:0]  dp,
+  output logic [4:0]  dn,
   output logic        tp,
   output logic        tn,
   output logic        az,
@@ -21,18 +22,31 @@ module loop_logic (
   output logic [3:0]  sbp,
   output logic [3:0]  sbn,
   output logic        ckc,
+  output logic        iso_n,
+  output logic        cha_n,
+  output logic        chb_n,
+  output logic        tp_n,
+  output logic        tn_n,
+  output logic        az_n,
+  output logic        oca_n,
+  output logic        ocb_n,
+  output logic        win,
+  output logic        win_n,
+  output logic        dump_n,
+  output logic        smp_n,
+  output logic [3:0]  sbp_n,
+  output logic [3:0]  sbn_n,
+  output logic        ckc_n,
   output logic [14:0] sum_word,
   output logic        sum_strobe
 );
 
-  // DN is left open: the DAC driver makes it from DP
   sequencer sequencer (
     .clk, .rst_n, .test, .comp,
-    .code, .code_valid, .iso, .cha, .chb, .dp,
-    /* verilator lint_off PINCONNECTEMPTY */
-    .dn (),
-    /* verilator lint_on PINCONNECTEMPTY */
-    .tp, .tn, .az, .oca, .ocb, .smp, .rst, .sbp, .sbn, .ckc
+    .code, .code_valid, .iso, .cha, .chb, .dp, .dn,
+    .tp, .tn, .az, .oca, .ocb, .smp, .rst, .sbp, .sbn, .ckc,
+    .iso_n, .cha_n, .chb_n, .tp_n, .tn_n, .az_n, .oca_n, .ocb_n,
+    .win, .win_n, .dump_n, .smp_n, .sbp_n, .sbn_n, .ckc_n
   );
 
   accumulator accumulator (

@@ -16,14 +16,18 @@ module loop_logic_tb;
   logic        test = 1'b0;
   real         vin = 0.0;
   logic        comp;
-  logic [4:0]  code, dp;
-  logic [3:0]  sbp, sbn;
+  logic [4:0]  code, dp, dn;
+  logic [3:0]  sbp, sbn, sbp_n, sbn_n;
   logic [14:0] sum_word;
   logic        code_valid, iso, cha, chb, tp, tn, az, oca, ocb, smp, rst, ckc, sum_strobe;
+  logic        iso_n, cha_n, chb_n, tp_n, tn_n, az_n, oca_n, ocb_n, win, win_n, dump_n, smp_n, ckc_n;
 
   loop_logic dut (
-    .clk, .rst_n, .test, .comp, .code, .code_valid, .iso, .cha, .chb, .dp, .tp, .tn,
-    .az, .oca, .ocb, .smp, .rst, .sbp, .sbn, .ckc, .sum_word, .sum_strobe
+    .clk, .rst_n, .test, .comp, .code, .code_valid, .iso, .cha, .chb, .dp, .dn, .tp, .tn,
+    .az, .oca, .ocb, .smp, .rst, .sbp, .sbn, .ckc,
+    .iso_n, .cha_n, .chb_n, .tp_n, .tn_n, .az_n, .oca_n, .ocb_n,
+    .win, .win_n, .dump_n, .smp_n, .sbp_n, .sbn_n, .ckc_n,
+    .sum_word, .sum_strobe
   );
 
   channel_model analog (
@@ -69,6 +73,29 @@ module loop_logic_tb;
     return ((code_number - 1) / TEST_BLOCK) % 2 == 0;
   endfunction
 
+  // complements and the Gm decode, in every half cycle and in reset
+  bit [15:0] complement_halves [2] = '{default: '0};
+  int        complement_reset_checks = 0;
+
+  function automatic void check_complements(string where);
+    check(dn == ~dp, {"DN against DP ", where});
+    check(iso_n == !iso, {"ISO_N ", where});
+    check(cha_n == !cha, {"CHA_N ", where});
+    check(chb_n == !chb, {"CHB_N ", where});
+    check(tp_n == !tp, {"TP_N ", where});
+    check(tn_n == !tn, {"TN_N ", where});
+    check(az_n == !az, {"AZ_N ", where});
+    check(oca_n == !oca, {"OCA_N ", where});
+    check(ocb_n == !ocb, {"OCB_N ", where});
+    check(smp_n == !smp, {"SMP_N ", where});
+    check(sbp_n == ~sbp, {"SBP_N ", where});
+    check(sbn_n == ~sbn, {"SBN_N ", where});
+    check(ckc_n == !ckc, {"CKC_N ", where});
+    check(win == (oca || ocb), {"WIN ", where});
+    check(win_n == !(oca || ocb), {"WIN_N ", where});
+    check(dump_n == (az || oca || ocb), {"DUMP_N ", where});
+  endfunction
+
   always @(clk) begin
     logic       ckc_before, comp_before;
     logic [3:0] sbp_before, sbn_before;
@@ -84,6 +111,11 @@ module loop_logic_tb;
     code_before  = code;
     valid_before = code_valid;
     #5;
+
+    if (rst || !rst_n) begin
+      check_complements("in reset");
+      complement_reset_checks++;
+    end
 
     if (rst) begin
       half = -1;
@@ -146,6 +178,9 @@ module loop_logic_tb;
         else if (half <= 10) check(tp == positive && tn == !positive, "test capacitors in phase A");
         else                 check(tp == !positive && tn == positive, "test capacitors in phase B");
       end
+
+      check_complements($sformatf("at half cycle %0d%s", half, mode ? " in test mode" : ""));
+      complement_halves[mode][half] = 1'b1;
     end
   end
 
@@ -426,9 +461,13 @@ module loop_logic_tb;
     check(loop_strobes >= 2, $sformatf("%0d words from the loop", loop_strobes));
     check(strobe_intervals >= 1, $sformatf("%0d strobe intervals from the loop", strobe_intervals));
     check(unit_words == 5, $sformatf("%0d words of the accumulator alone", unit_words));
+    check(complement_halves[0] == 16'hffff && complement_halves[1] == 16'hffff,
+          $sformatf("complements checked in half cycles %h, in test mode %h", complement_halves[0], complement_halves[1]));
+    // four resets of at least 4 periods each
+    check(complement_reset_checks >= 4 * 4 * 16, $sformatf("only %0d complement checks in reset", complement_reset_checks));
 
-    $display("period-table checks %0d, DC levels %0d, test blocks %0d, loop words %0d, unit words %0d",
-             table_checks, levels_checked, blocks_checked, loop_strobes, unit_words);
+    $display("period-table checks %0d, complement checks in reset %0d, DC levels %0d, test blocks %0d, loop words %0d, unit words %0d",
+             table_checks, complement_reset_checks, levels_checked, blocks_checked, loop_strobes, unit_words);
     $display("failures = %0d", failures);
     $finish;
   end

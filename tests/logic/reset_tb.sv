@@ -10,14 +10,18 @@ module reset_tb;
   logic        test = 1'b0;
   real         vin = 0.010;
   logic        comp;
-  logic [4:0]  code, dp;
-  logic [3:0]  sbp, sbn;
+  logic [4:0]  code, dp, dn;
+  logic [3:0]  sbp, sbn, sbp_n, sbn_n;
   logic [14:0] sum_word;
   logic        code_valid, iso, cha, chb, tp, tn, az, oca, ocb, smp, rst, ckc, sum_strobe;
+  logic        iso_n, cha_n, chb_n, tp_n, tn_n, az_n, oca_n, ocb_n, win, win_n, dump_n, smp_n, ckc_n;
 
   loop_logic dut (
-    .clk, .rst_n, .test, .comp, .code, .code_valid, .iso, .cha, .chb, .dp, .tp, .tn,
-    .az, .oca, .ocb, .smp, .rst, .sbp, .sbn, .ckc, .sum_word, .sum_strobe
+    .clk, .rst_n, .test, .comp, .code, .code_valid, .iso, .cha, .chb, .dp, .dn, .tp, .tn,
+    .az, .oca, .ocb, .smp, .rst, .sbp, .sbn, .ckc,
+    .iso_n, .cha_n, .chb_n, .tp_n, .tn_n, .az_n, .oca_n, .ocb_n,
+    .win, .win_n, .dump_n, .smp_n, .sbp_n, .sbn_n, .ckc_n,
+    .sum_word, .sum_strobe
   );
 
   channel_model analog (
@@ -59,6 +63,22 @@ module reset_tb;
     if ($isunknown(sbp))        count++;
     if ($isunknown(sbn))        count++;
     if ($isunknown(ckc))        count++;
+    if ($isunknown(dn))         count++;
+    if ($isunknown(iso_n))      count++;
+    if ($isunknown(cha_n))      count++;
+    if ($isunknown(chb_n))      count++;
+    if ($isunknown(tp_n))       count++;
+    if ($isunknown(tn_n))       count++;
+    if ($isunknown(az_n))       count++;
+    if ($isunknown(oca_n))      count++;
+    if ($isunknown(ocb_n))      count++;
+    if ($isunknown(win))        count++;
+    if ($isunknown(win_n))      count++;
+    if ($isunknown(dump_n))     count++;
+    if ($isunknown(smp_n))      count++;
+    if ($isunknown(sbp_n))      count++;
+    if ($isunknown(sbn_n))      count++;
+    if ($isunknown(ckc_n))      count++;
     if ($isunknown(sum_word))   count++;
     if ($isunknown(sum_strobe)) count++;
     return count;
@@ -80,7 +100,9 @@ module reset_tb;
   end
 
   always @(code or code_valid or iso or cha or chb or dp or tp or tn or az or oca or ocb
-           or smp or rst or sbp or sbn or ckc or sum_word or sum_strobe) begin
+           or smp or rst or sbp or sbn or ckc or sum_word or sum_strobe
+           or dn or iso_n or cha_n or chb_n or tp_n or tn_n or az_n or oca_n or ocb_n
+           or win or win_n or dump_n or smp_n or sbp_n or sbn_n or ckc_n) begin
     #0.1;
     sample_outputs();
   end
