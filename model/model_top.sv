@@ -26,7 +26,10 @@ module model_top;
     .code(code), .code_valid(code_valid),
     .iso(iso), .cha(cha), .chb(chb), .dp(dp), .dn(dn), .tp(tp), .tn(tn),
     .az(az), .oca(oca), .ocb(ocb), .smp(smp), .rst(rst),
-    .sbp(sbp), .sbn(sbn), .ckc(ckc)
+    .sbp(sbp), .sbn(sbn), .ckc(ckc),
+    // the model reads the true controls only
+    .iso_n(), .cha_n(), .chb_n(), .tp_n(), .tn_n(), .az_n(), .oca_n(), .ocb_n(),
+    .win(), .win_n(), .dump_n(), .smp_n(), .sbp_n(), .sbn_n(), .ckc_n()
   );
 
   channel_model model (
