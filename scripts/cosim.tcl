@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # The sequencer in ngspice through d_cosim: its period table at the output
-# bridges, in the second loop period after the start-up reset.
+# bridges, in the second loop period after the start-up reset, and every
+# complement against its control through the whole run.
 # usage: tclsh scripts/cosim.tcl
 
 source [file join [file dirname [info script]] periodtable.tcl]
@@ -46,16 +47,25 @@ if {[catch {exec ngspice -b $deck >& $log}]} {
     fail "ngspice stopped, see $log"
 }
 if {[catch {
-    set edges [periodtable::period_edges [table::read $samples] 1.2 2]
+    set columns [table::read $samples]
+    set edges [periodtable::period_edges $columns 1.2 2]
     set mismatches [periodtable::compare $edges]
+    set mismatches [concat $mismatches [periodtable::complement_errors $columns 1.2]]
 } message]} {
     fail $message
 }
+
+# TP and TN move in test mode only, which the deck enters after the table's period
+foreach signal {tp tn} {
+    if {[llength [periodtable::crossings $columns $signal 0.6]] == 0} {
+        fail "[string toupper $signal] never switches, so its complement went unchecked"
+    }
+}
 dict for {signal list} $edges {
-    puts [format "%-4s %s" [string toupper $signal] $list]
+    puts [format "%-6s %s" [string toupper $signal] $list]
 }
 foreach message $mismatches {
     puts "MISMATCH $message"
 }
-puts "period table mismatches = [llength $mismatches]"
+puts "period table and complement mismatches = [llength $mismatches]"
 exit [expr {[llength $mismatches] > 0}]
