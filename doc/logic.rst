@@ -8,6 +8,55 @@ word. ``loop_logic`` is the top of the OpenROAD flow. The channel transients
 run the sequencer alone through ``d_cosim`` (``rtl/sequencer_ngspice.v``),
 because the accumulator acts on nothing analog.
 
+Ports
+-----
+
+``loop_logic`` is the digital block that drives the analog macro. Every
+control that switches within a loop period leaves it in both polarities, and
+the Gm's window and dump decode is made here as well. Each analog block then
+needs one inverter per control line, and all the gate signals of an edge move
+together because they come from the same state register. The true controls
+are described with the period table in ``channel.rst``.
+
+======================  =========  ==========================================
+port                    direction  meaning
+======================  =========  ==========================================
+clk                     in         8 MHz CLK, both edges
+rst_n                   in         asynchronous reset, active low
+test                    in         test mode, synchronised inside
+comp                    in         comparator decision
+code[4:0]               out        loop code, new at half cycle 6
+code_valid              out        low for the masked codes
+iso, cha, chb           out        input isolation and chopper phases
+dp[4:0]                 out        DAC bits of side P
+dn[4:0]                 out        complement of ``dp``
+tp, tn                  out        test capacitors of side P and N
+az                      out        auto-zero
+oca, ocb                out        Gm windows A and B
+smp                     out        SAR top plates on LOP/LON
+rst                     out        the sequencer's reset
+sbp[3:0], sbn[3:0]      out        SAR bottom plates of side P and N
+ckc                     out        comparator clock, every edge fires a
+                                   decision
+iso_n, cha_n, chb_n     out        complements of ``iso``, ``cha``, ``chb``
+tp_n, tn_n              out        complements of ``tp``, ``tn``
+az_n, oca_n, ocb_n      out        complements of ``az``, ``oca``, ``ocb``
+smp_n, ckc_n            out        complements of ``smp``, ``ckc``
+sbp_n[3:0], sbn_n[3:0]  out        complements of ``sbp``, ``sbn``
+win                     out        ``oca | ocb``, the Gm drains on the
+                                   cascodes
+win_n                   out        complement of ``win``
+dump_n                  out        ``az | oca | ocb``, low while the drains
+                                   are at the dump
+sum_word[14:0]          out        accumulator word
+sum_strobe              out        high for one CLK cycle when ``sum_word``
+                                   is new
+======================  =========  ==========================================
+
+RST and the code outputs switch only once a period or in reset, so they have
+no complement. A complement is decoded from the same state as its control,
+so both change on the same CLK edge.
+
 Accumulator
 -----------
 
@@ -39,8 +88,7 @@ strobe         out        high for one CLK cycle when ``word`` is new
 =============  =========  ===================================================
 
 In ``loop_logic`` the word and its strobe are the ports ``sum_word`` and
-``sum_strobe``. The sequencer's DN output is left open there, as in the
-``d_cosim`` wrapper, because the DAC driver makes DN from DP.
+``sum_strobe``.
 
 Reset length
 ------------
@@ -73,26 +121,42 @@ Verification
   masked code, with strobes 1024 µs apart when nothing was masked. A second
   accumulator, driven directly, is checked for full scale (1024 codes of 31),
   for a restart after a masked code and for the clear by RST and by RST_N
-  while the codes stay valid. The bench prints ``failures = N``.
+  while the codes stay valid. Five nanoseconds after every CLK edge, in
+  every half cycle of both modes and all through each reset, every
+  complement must be exactly the inverse of its control (DN of DP, SBP_N of
+  SBP and so on), WIN and WIN_N must be OCA | OCB and its inverse, and DUMP_N
+  must be AZ | OCA | OCB. The bench also fails when some half cycle of either
+  mode, or fewer than 256 half cycles of reset, went unchecked. The bench
+  prints ``failures = N``.
 * The reset test (``tests/logic/reset_tb.sv``, Icarus) runs ``loop_logic``
   around the same model for 71 µs, with a start-up reset, a test-mode entry
   and exit and a second RST_N pulse. From the moment RST_N first falls it
   counts every output that has an unknown bit, 1 ns after every CLK edge and
-  after every output change, and prints ``reset_unknowns = N``.
+  after every output change, and prints ``reset_unknowns = N``. Every port
+  of ``loop_logic`` is counted, the complements and the decode included.
 * The ``d_cosim`` deck (``tests/logic/sequencer_cosim.sp``) runs the
-  sequencer for 7.5 µs in ngspice. CLK comes through 1 kΩ with 1 ns edges,
-  and the outputs go through the bridge models of ``ip/channel.sp`` onto
-  10 fF loads. ``scripts/cosim.tcl`` first requires the deck's bridge models
-  to equal those of the channel, then finds the half cycle of every edge of
-  SMP, AZ, OCA, OCB, ISO, CHA, CHB and CKC in the second loop period after
+  sequencer for 13.5 µs in ngspice through the wrapper's two output vectors,
+  as ``ip/channel.sp`` does, with TEST raised at 6.8 µs so that TP and TN
+  switch as well. CLK comes through 1 kΩ with 1 ns edges, and the outputs go
+  through the bridge models of the channel (``aseqout`` and ``aseqcomp``)
+  onto 10 fF loads. ``scripts/cosim.tcl`` first requires the deck's bridge
+  models to equal those of the channel. It then finds the half cycle of
+  every edge of SMP, AZ, OCA, OCB, ISO, CHA, CHB and CKC, of their
+  complements and of WIN, WIN_N and DUMP_N in the second loop period after
   the reset, from the bridge outputs, and compares them with the table. Every
-  edge must follow its CLK edge by at most 10 ns (it is 3.8 ns).
+  edge must follow its CLK edge by at most 10 ns (it is 3.8 ns). Over the
+  whole run, 10 ns after every CLK edge and 2 ns before the next, every
+  complement and decode output must be at the logic level that its controls
+  give, and every one of them must be within 20 % of a rail. The script
+  fails when TP or TN never switched.
 
 The signoff bench ``logic`` runs the first two (``make -s logic-bench``) and
 prints the rows ``logic.failures`` and ``logic.reset_unknowns``. The planted
 fault ``tests/faults/unequal_windows.patch`` ends window A one half cycle
-early. With it, the logic bench gave ``failures = 6702`` and the ``d_cosim``
-check reported OCA falling at half cycle 10.
+early. With it, the logic bench gave ``failures = 6702``, and the ``d_cosim``
+check reported OCA, OCA_N, WIN, WIN_N and DUMP_N switching at half cycle 10.
+The complements follow the faulty OCA, so the fault is caught by the period
+table and not by the complement checks.
 
 OpenROAD flow
 -------------
@@ -130,34 +194,38 @@ rst_n, test         0 to 12.5 ns after the rising edge of CLK
 comp                10 to 50 ns after either edge of CLK. The comparator
                     decides at most 45 ns after its CKC edge and holds its
                     output until about 12 ns after the next one
-every output        59.5 ns before either edge of CLK, so every control
-                    settles within 3 ns of its own CLK edge, the delay that
-                    the channel benches give ``d_cosim``. 20 fF load
+every output        59.5 ns before either edge of CLK, so every control and
+                    complement settles within 3 ns of its own CLK edge, the
+                    delay that the channel benches give ``d_cosim``. 20 fF
+                    load
 ==================  ========================================================
 
 Results
 -------
 
-All figures are from the routed layout with extracted wires, by
-``signoff sim signoff/channel.toml flow --corner tt``. Two runs gave the same
-figures and took 2 min 8 s and 2 min 30 s of wall time (2 min 48 s and 3 min
-18 s of CPU time).
+All figures are from the routed layout with extracted wires, by one run of
+``make flow`` with the complements and the decode as ports. It took 5 min
+12 s of wall time (7 min 43 s of CPU time) on a machine shared with other
+jobs. Before the complements, two runs by ``signoff sim signoff/channel.toml
+flow --corner tt`` took 2 min 8 s and 2 min 30 s.
 
 =======================  =========  =========================================
 figure                   value      where
 =======================  =========  =========================================
-worst setup slack        1.03 ns    slow corner, CLK to CODE[1] (1.77 ns
+worst setup slack        1.01 ns    slow corner, CLK to CODE[3] (1.79 ns
                                     from the falling edge against the 3 ns
                                     output budget)
-worst hold slack         0.12 ns    fast corner, a sequencer register that
+worst hold slack         0.13 ns    fast corner, a sequencer register that
                                     feeds itself through one inverter
 route violations         0          detailed router and antenna checker
 =======================  =========  =========================================
 
-Synthesis gives 144 registers in 873 cells (14250 µm²). After buffering, the
-clock tree and the hold repair the cells take 16150 µm², 46 % of the core. The logic bench and the reset test, by
-``signoff sim signoff/channel.toml logic --corner tt``, gave ``failures = 0``
-and ``reset_unknowns = 0``.
+Synthesis gives 154 registers in 966 cells (15494 µm²). The ten registers
+more than before hold DN in both banks, which synthesis removed while DN was
+left open. After buffering, the clock tree and the hold repair the design
+takes 17611 µm², 47 % of the core. The logic bench and the reset test, by
+``make logic``, gave ``failures = 0`` and ``reset_unknowns = 0``, and the
+``d_cosim`` check gave no mismatch.
 
 What is not done: both corners use the platform's one set of OpenRCX rules,
 so the wires are nominal at both ends (the derate covers them as well as the

@@ -144,7 +144,9 @@ Testbench
 build/model/model_top.vvp``). The top runs the sequencer and the model on the
 benches' clock (8 MHz, first rising edge at 31.25 ns) and releases RST_N at
 500 ns. The input is held between clock edges at its value in the middle of
-each half cycle.
+each half cycle. The model reads the true controls only, so the top leaves
+the sequencer's complements and its WIN, WIN_N and DUMP_N open. The logic
+bench checks them (``logic.rst``).
 
 =========================  ==========================================================
 plusarg                    meaning
