@@ -5,50 +5,40 @@
 * edge detector start together
 xck_n1 ck_b CKC AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, light load on CKC
 xck_p1 ck_b CKC VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum
-xck_n2 ck CKC_N AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the delay line and a NAND
+xck_n2 ck CKC_N AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the delay line and the OAI
 xck_p2 ck CKC_N VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 
 * delay line
-* Four inverters, each on a cmim unit of about 24 fF, give about 14 ns at tt.
+* Two inverters, each on a cmim of about 60 fF, give about 12 ns at tt.
 * Every node slews a few ns, so no stage turns a slow ramp into a fast edge.
-* The unit keeps each node within a few tens of mV of the rails: with long
-* gates and no capacitor, the gate charge of each stage kicked its output up
-* to 0.57 V below AVSS at every CKC edge and stopped the channel transients.
+* The capacitor keeps each node within a few tens of mV of the rails: with
+* long gates and no capacitor, the gate charge of each stage kicked its output
+* up to 0.57 V below AVSS at every CKC edge and stopped the channel transients.
+* Two stages in place of four halve the edges that the transient must follow
+* at every decision.
 xd1_n delay1 ck AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ long, sets the falling delay with xdc1
 xd1_p delay1 ck VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ shorter than the NMOS for equal rise and fall
-xdc1 delay1 AVSS cap_cmim w=4u l=4u $ about 24 fF, sets the delay and holds the node
+xdc1 delay1 AVSS cap_cmim w=6.4u l=6.4u $ about 60 fF, sets the delay and holds the node
 xd2_n delay2 delay1 AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ as xd1_n
 xd2_p delay2 delay1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ as xd1_p
-xdc2 delay2 AVSS cap_cmim w=4u l=4u $ as xdc1
-xd3_n delay3 delay2 AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ as xd1_n
-xd3_p delay3 delay2 VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ as xd1_p
-xdc3 delay3 AVSS cap_cmim w=4u l=4u $ as xdc1
-xd4_n delay4 delay3 AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ as xd1_n
-xd4_p delay4 delay3 VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ as xd1_p
-xdc4 delay4 AVSS cap_cmim w=4u l=4u $ as xdc1
-xdi_n dl_n delay4 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, squares the delayed edge
-xdi_p dl_n delay4 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
-xds_n dl dl_n AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, XOR input
+xdc2 delay2 AVSS cap_cmim w=6.4u l=6.4u $ as xdc1
+xdi_n dl_n delay2 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, squares the delayed edge
+xdi_p dl_n delay2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
+xds_n dl dl_n AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, XNOR input
 xds_p dl dl_n VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 
 * edge detector
-* pulse = ck xor dl, high from each CKC edge until the delayed copy catches up.
-* Static NAND gates, because a transmission-gate XOR driving pulse stalled the
-* channel transients (timestep too small) as pulse fell.
-xna1p na1 ck VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
-xna1q na1 dl_n VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
-xna1n na1 ck na1s AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
-xna1m na1s dl_n AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
-xna2p na2 ck_b VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
-xna2q na2 dl VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
-xna2n na2 ck_b na2s AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
-xna2m na2s dl AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
-xna3p pulse na1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
-xna3q pulse na2 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u $ minimum NAND
-xna3n pulse na1 na3s AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
-xna3m na3s na2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pair, twice the width
-xev_n eval pulse AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ drives the tail and four reset gates
-xev_p eval pulse VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ drives the tail and four reset gates
+* eval = ck xnor dl, low from each CKC edge until the delayed copy catches up,
+* as one static OAI22 gate on both polarities of ck and dl. A transmission-gate
+* XOR stalled the channel transients (timestep too small) as its output fell.
+xev_n1 eval ck evs AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pairs of 0.3 um drive as the old 0.3/0.6 um inverter
+xev_n2 eval dl evs AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xev_n1
+xev_n3 evs ck_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xev_n1
+xev_n4 evs dl_n AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xev_n1
+xev_p1 eval ck evp1 VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
+xev_p2 evp1 dl VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xev_p1
+xev_p3 eval ck_b evp2 VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xev_p1
+xev_p4 evp2 dl_n VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xev_p1
 
 * StrongARM
 * It evaluates while eval is high and stays latched with no static current until the next edge.
@@ -91,19 +81,14 @@ xout_p OUT qb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal e
 * Metal1 with its neighbours at minimum spacing, over diffusion and field, comes
 * to about 0.17 fF/um in the kit's extraction rules. The lengths are those of a
 * floorplan with the delay line in a column beside the StrongARM. Gates and
-* junctions are in the device models, and the series nodes of the NAND and NOR
+* junctions are in the device models, and the series nodes of the OAI and NOR
 * stacks are shared diffusion with no wire.
-xwck_b ck_b AVSS cparasitic c=2f $ 12 um, to the ck inverter and across to a NAND
-xwck ck AVSS cparasitic c=2.5f $ 15 um, along the first delay stage and across to a NAND
-xwdelay1 delay1 AVSS cparasitic c=1.7f $ 10 um, to the cmim unit and the next stage
-xwdelay2 delay2 AVSS cparasitic c=1.7f $ 10 um
-xwdelay3 delay3 AVSS cparasitic c=1.7f $ 10 um
-xwdelay4 delay4 AVSS cparasitic c=1f $ 6 um, to one minimum inverter
-xwdl_n dl_n AVSS cparasitic c=2f $ 12 um, back across to a NAND and an inverter
-xwdl dl AVSS cparasitic c=2f $ 12 um, back across to a NAND
-xwna1 na1 AVSS cparasitic c=0.7f $ 4 um, NAND to NAND
-xwna2 na2 AVSS cparasitic c=0.7f $ 4 um
-xwpulse pulse AVSS cparasitic c=0.5f $ 3 um, NAND to the eval inverter
+xwck_b ck_b AVSS cparasitic c=2f $ 12 um, across to the OAI
+xwck ck AVSS cparasitic c=2.5f $ 15 um, along the first delay stage and across to the OAI
+xwdelay1 delay1 AVSS cparasitic c=1.7f $ 10 um, to the cmim and the next stage
+xwdelay2 delay2 AVSS cparasitic c=1.7f $ 10 um, to the cmim and one minimum inverter
+xwdl_n dl_n AVSS cparasitic c=2f $ 12 um, back across to the OAI and an inverter
+xwdl dl AVSS cparasitic c=2f $ 12 um, back across to the OAI
 xweval eval AVSS cparasitic c=3f $ 18 um, across the StrongARM to the tail and four reset gates
 xwtail tail AVSS cparasitic c=0.5f $ 3 um, tail to the pair
 xwdp dp AVSS cparasitic c=0.7f $ 4 um, pair to latch and reset
