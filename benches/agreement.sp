@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(code_valid) v(xchan.smp)
 + v(inp_src) v(inn_src) v(test)
-tran 62.5n 23.6u 0 2n
+tran 62.5n 23.6u 0 2.9n
 let smp = v(xchan.smp)
 let vdiff = v(inp_src) - v(inn_src)
 linearize code4 code3 code2 code1 code0 code_valid smp vdiff test

@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(code_valid) v(xchan.smp)
 + v(inp_src) v(inn_src) v(test) v(xchan.lop) v(xchan.lon) v(vcm_src)
-tran 62.5n 30.6u 0 2n
+tran 62.5n 30.6u 0 2.9n
 
 * LOP/LON common mode over the last period at each input common mode
 let common_mode = (v(xchan.lop) + v(xchan.lon))/2 - v(vcm_src)

@@ -1,4 +1,4 @@
-* function: supply ramp from 0 V, start-up reset, +20 mV, 32 valid codes
+* function: supply ramp from 0 V, start-up reset, +20 mV, 32 valid codes, the last at 41.06 us
 .include benches/harness.sp
 .param vin=0.02
 
@@ -14,10 +14,10 @@ set wr_vecnames
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(code_valid) v(xchan.smp)
 + v(inp_src) v(inn_src) v(test) v(vref) v(vdda) i(vvdda) i(vrefs)
 + v(xchan.lop) v(xchan.lon) v(xchan.oca) v(vcm_src)
-tran 62.5n 42u 0 2n
+tran 62.5n 41.1u 0 2.9n
 rusage time
 let supply_power = -v(vdda)*i(vvdda) - v(vref)*i(vrefs)
-meas tran average_power avg supply_power from=12u to=42u
+meas tran average_power avg supply_power from=12u to=41u
 let power = average_power*1e6
 echo "power_uw = $&power"
 

@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(code_valid) v(xchan.smp)
 + v(inp_src) v(inn_src) v(test) v(xchan.lop) v(xchan.lon)
-tran 62.5n 23.6u 0 2n
+tran 62.5n 23.6u 0 2.9n
 
 * the integrator's mean state, an analog figure that moves with mismatch
 let integrator = v(xchan.lop) - v(xchan.lon)

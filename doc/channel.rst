@@ -131,37 +131,57 @@ Control signals
 
 Every control is a full-swing signal (AVSS to VDDA) from the sequencer. Each
 block buffers its own controls with its own inverters, so a sequencer output
-never drives a switch gate directly.
+never drives a switch gate directly. Every control that switches within a
+period also comes as its complement (suffix _N, and DN for DP), and the
+sequencer decodes the Gm's window and dump itself, so each gate signal in a
+block is exactly one inverter from its line. All the gate signals of one
+clock edge then switch within about 0.1 ns of each other, where the earlier
+chains of two to four gates spread them over half a nanosecond. Every gate
+that switches on its own is an edge that the transient must follow with
+steps of tens of picoseconds, so this, with fewer devices, cut the CPU time
+of the channel transient (doc/failures/ci-cpu-time.rst).
 
-==========  ============  =====================================================
-signal      block         high means
-==========  ============  =====================================================
-ISO         input_driver  CAC input plates at AVSS
-CHA, CHB    input_driver  input chopper in phase A (INP to side P) or B
-DP[4:0]     dac_driver    side P DAC bit at VREF (else AVSS), side N bit at
-                          AVSS (else VREF)
-TP, TN      dac_driver    test capacitor of side P, N at VREF
-AZ          gm            auto-zero, and CMFB refresh capacitors precharged
-OCA, OCB    gm            Gm drains to the cascodes, straight (A) or crossed
-                          (B). Both low: drains at the dump (or at X in AZ)
-SMP         sar_array,    SAR top plates on LOP/LON. Also the connect phase of
-            gm            the CMFB refresh capacitors
-RST         gm,           LOP/LON at VCM, CMFB control side at VTREP
-            loop_filter
-SBP[3:0]    sar_array     side P bottom plate of 8, 4, 2, 1 units at VREF
-SBN[3:0]    sar_array     side N bottom plate at VREF
-CKC         comparator    every edge fires one decision about 20 ns later
-==========  ============  =====================================================
+==============  ============  =================================================
+signal          block         high means
+==============  ============  =================================================
+ISO_N           input_driver  CAC input plates not at AVSS (ISO itself is
+                              checked at its bridge but drives nothing)
+CHA_N, CHB_N    input_driver  input chopper not in phase A (INP to side P), B
+DP[4:0]         dac_driver    side P DAC bit at VREF (else AVSS), side N bit
+                              at AVSS (else VREF)
+DN[4:0]         dac_driver    complement of DP
+TP, TN          dac_driver    test capacitor of side P, N at VREF
+TP_N, TN_N      dac_driver    complements of TP, TN
+AZ, AZ_N        gm            auto-zero, and CMFB refresh capacitors
+                              precharged
+OCA, OCB        gm            Gm drains to the cascodes, straight (A) or
+                              crossed (B). Both low: drains at the dump (or
+                              at X in AZ)
+OCA_N, OCB_N    gm            complements of OCA, OCB
+WIN, WIN_N      gm            OCA or OCB: the CMFB tail in place of the
+                              replica, drains not joined
+DUMP_N          gm            AZ or OCA or OCB: drains off the dump
+SMP, SMP_N      sar_array,    SAR top plates on LOP/LON. Also the connect
+                gm            phase of the CMFB refresh capacitors
+RST             gm,           LOP/LON at VCM, CMFB control side at VTREP
+                loop_filter
+SBP[3:0]        sar_array     side P bottom plate of 8, 4, 2, 1 units at VREF
+SBN[3:0]        sar_array     side N bottom plate at VREF
+SBP_N, SBN_N    sar_array     complements of SBP, SBN
+CKC, CKC_N      comparator    every edge fires one decision about 12 ns later
+==============  ============  =================================================
 
 The comparator returns COMP, high when TOPP was above TOPN, and holds it until
 its next decision.
 
 The sequencer's outputs follow their CLK edge by 3 ns, the delay of a kit
-flip-flop and its line buffers at 1.08 V with margin. The DN half of the DAC
-code is never a separate signal, because the N plate of every DAC bit is
-always the complement of its P plate: one gate pair in the DAC driver serves
-both. GA, GB and GI are the non-overlapping gates of the input chopper and
-reference switches, made by input_driver next to the array.
+flip-flop and its line buffers at 1.08 V with margin. The N plate of every DAC
+bit is always the complement of its P plate, so one gate pair in the DAC
+driver serves both: DP drives the NOR of the AVSS switch gate and DN the
+inverter of the VREF switch gate. GA, GB and GI are the non-overlapping gates
+of the input chopper and reference switches, made by input_driver next to the
+array. RST changes only at a reset, so its blocks still make its second
+polarity themselves.
 
 Leaf ports
 ----------
@@ -171,16 +191,17 @@ leaf              ports
 ================  =============================================================
 input_array       INP INN XP XN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP
                   TBN GA GB GI AVSS
-input_driver      CHA CHB ISO GA GB GI VDDA AVSS
-dac_driver        DP4 DP3 DP2 DP1 DP0 TP TN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2
-                  BN1 BN0 TBP TBN VREF VDDA AVSS
-gm                XP XN LOP LON SPP SPN SNP SNN AZ OCA OCB SMP RST VTREP VBP
-                  VDMP VCM VDDA AVSS
+input_driver      CHA_N CHB_N ISO_N GA GB GI VDDA AVSS
+dac_driver        DP4 DP3 DP2 DP1 DP0 DN4 DN3 DN2 DN1 DN0 TP TN TP_N TN_N BP4
+                  BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 TBP TBN VREF VDDA AVSS
+gm                XP XN LOP LON SPP SPN SNP SNN AZ AZ_N OCA OCA_N OCB OCB_N
+                  WIN WIN_N DUMP_N SMP SMP_N RST VTREP VBP VDMP VCM VDDA AVSS
 loop_filter       SPP SPN SNP SNN LOP LON RST VCP VCN VCM VDDA AVSS
 bias              IBIAS VTREP VBP VCP VCN VDMP VDDA AVSS
-sar_array         LOP LON TOPP TOPN SMP SBP3 SBP2 SBP1 SBP0 SBN3 SBN2 SBN1
-                  SBN0 VREF VDDA AVSS
-comparator        INP INN CKC OUT VDDA AVSS
+sar_array         LOP LON TOPP TOPN SMP SMP_N SBP3 SBP2 SBP1 SBP0 SBN3 SBN2
+                  SBN1 SBN0 SBP3_N SBP2_N SBP1_N SBP0_N SBN3_N SBN2_N SBN1_N
+                  SBN0_N VREF VDDA AVSS
+comparator        INP INN CKC CKC_N OUT VDDA AVSS
 ================  =============================================================
 
 SPP/SPN are the sources of the PMOS cascodes and SNP/SNN those of the NMOS

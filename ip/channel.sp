@@ -73,8 +73,8 @@ aseq [dclk drst_n dtest dcomp]
 + null sequencer
 * The outputs follow a CLK edge after 3 ns, the clock-to-output delay of a kit
 * flip-flop and its line buffer at 1.08 V with margin. d_cosim cuts the analog
-* step whenever the logic runs ahead by more than this delay, so every channel
-* transient keeps its step limit below it (2 ns).
+* step whenever the step that follows an input event is longer than this
+* delay, so every channel transient keeps its step limit below it (2.9 ns).
 .model sequencer d_cosim simulation="$ROOT/build/sequencer_ngspice.so" delay=3n
 
 * ISO, CHA and CHB leave unloaded, since the input driver takes their complements
