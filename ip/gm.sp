@@ -5,7 +5,9 @@
 
 * control buffers
 * The sequencer supplies both polarities of every control and the decoded
-* window and dump, so each gate signal is one inverter from its line.
+* window and dump, so each gate signal is one inverter from its line. No inner
+* node may share a port's name in any case, because ngspice ignores case and
+* would tie the inverter's output to its own line.
 xiaz1n azb AZ AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ buffer, minimum length, a few switch gates in about 1 ns
 xiaz1p azb AZ VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
 xiaz2n az_buf AZ_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
@@ -29,8 +31,8 @@ xirs1n rstb RST AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xirs1p rstb RST VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 xiwbn winb WIN AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xiwbp winb WIN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
-xiwn win WIN_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
-xiwp win WIN_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
+xiwn win_buf WIN_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
+xiwp win_buf WIN_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 xidn dump DUMP_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xiaz1n
 xidp dump DUMP_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 
@@ -40,7 +42,7 @@ xidp dump DUMP_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xiaz1p
 * period, which outweighs the 6 fF refresh and walks the common mode away.
 xmtr tailr VTREP VDDA VDDA sg13_lv_pmos w=12u l=1u $ twelve units of the bias replica, 1.3 uA at tt for the noise stretch
 xmtc tailc vctl VDDA VDDA sg13_lv_pmos w=12u l=1u $ as xmtr
-xstr tail win tailr VDDA sg13_lv_pmos w=2u l=0.13u $ replica tail in AZ and hold, a few mV drop
+xstr tail win_buf tailr VDDA sg13_lv_pmos w=2u l=0.13u $ replica tail in AZ and hold, a few mV drop
 xstc tail winb tailc VDDA sg13_lv_pmos w=2u l=0.13u $ CMFB tail in the windows
 
 * input devices
