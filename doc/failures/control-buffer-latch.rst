@@ -13,3 +13,14 @@ too small" (named node vcm) at 16.44 µs (`gm_loop`, tt, schematic).
 Fix: the buffered controls are named `az_buf`, `oca_buf`, `ocb_buf`,
 `smp_buf` and `rst_buf`. No other leaf names an inner node like one of its
 ports.
+
+The same slip came back when the sequencer began to supply the Gm's window
+decode: the inverter of WIN_N drove a node named `win`, which is the WIN line
+itself, so the sequencer's WIN output and the inverter drove one net and the
+replica tail switch sat on the line. A block deck of gm with both lines at
+1 ns edges drew 46 µA from the line at every WIN edge, against about 5 µA with
+the node renamed, and up to 112 µA with the two lines 0.5 ns apart. The
+channel's codes did not move, because the bench's bridge is an ideal source,
+but a chip's line driver would have fought the inverter. The node is now
+`win_buf`, and `tests/netnames.test` fails when any leaf names an inner node
+like one of its ports in another case (`scripts/netnames.tcl`).
