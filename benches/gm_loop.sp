@@ -41,6 +41,22 @@ roca oca_d oca 1k
 rocb ocb_d ocb 1k
 rrst rst_d rst 1k
 
+* complements, window and dump decode
+baz_n az_n_d 0 v='v(vdda) - v(az_d)'
+bsmp_n smp_n_d 0 v='v(vdda) - v(smp_d)'
+boca_n oca_n_d 0 v='v(vdda) - v(oca_d)'
+bocb_n ocb_n_d 0 v='v(vdda) - v(ocb_d)'
+bwin win_d 0 v='max(v(oca_d), v(ocb_d))'
+bwin_n win_n_d 0 v='v(vdda) - v(win_d)'
+bdump_n dump_n_d 0 v='max(v(az_d), v(win_d))'
+raz_n az_n_d az_n 1k
+rsmp_n smp_n_d smp_n 1k
+roca_n oca_n_d oca_n 1k
+rocb_n ocb_n_d ocb_n 1k
+rwin win_d win 1k
+rwin_n win_n_d win_n 1k
+rdump_n dump_n_d dump_n 1k
+
 * error amplitude per period: 0, 0, 1 LSB, 1 LSB, 3 LSB x 3, then 0 x 3
 vamp amp 0 pwl(0 0 '{trel+2*tper}' 0 '{trel+2*tper+1n}' 0.1 '{trel+4*tper}' 0.1
 + '{trel+4*tper+1n}' 0.3 '{trel+7*tper}' 0.3 '{trel+7*tper+1n}' 0)
@@ -68,7 +84,14 @@ bsbn0 sbn0_d 0 v='v(vdda)*v(nlsb)'
 rsbh sbh_d sbh 1k
 rsbp0 sbp0_d sbp0 1k
 rsbn0 sbn0_d sbn0 1k
-xsar lop lon topp topn smp sbh sbh sbh sbp0 sbh sbh sbh sbn0 vref vdda 0 sar_array
+vsbl sbl_d 0 0
+bsbp0_n sbp0_n_d 0 v='v(vdda)*(1 - v(plsb))'
+bsbn0_n sbn0_n_d 0 v='v(vdda)*(1 - v(nlsb))'
+rsbl sbl_d sbl 1k
+rsbp0_n sbp0_n_d sbp0_n 1k
+rsbn0_n sbn0_n_d sbn0_n 1k
+xsar lop lon topp topn smp smp_n sbh sbh sbh sbp0 sbh sbh sbh sbn0
++ sbl sbl sbl sbp0_n sbl sbl sbl sbn0_n vref vdda 0 sar_array
 
 * wire loads of the channel
 xwxp xp 0 cparasitic c=12f
@@ -83,7 +106,8 @@ xwsn1 snp 0 cparasitic c=4f
 xwsn2 snn 0 cparasitic c=4f
 
 xbias ibias vtrep vbp vcp vcn vdmp vdd_bias 0 bias
-xgm xp xn lop lon spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdd_gm 0 gm
+xgm xp xn lop lon spp spn snp snn az az_n oca oca_n ocb ocb_n win win_n dump_n
++ smp smp_n rst vtrep vbp vdmp vcm vdd_gm 0 gm
 xlf spp spn snp snn lop lon rst vcp vcn vcm vdd_lf 0 loop_filter
 
 * common-mode kick: equal charge into LOP and LON in the AZ after the droop

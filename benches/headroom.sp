@@ -13,13 +13,21 @@ but ut 0 v='8.617333e-5*(temper+273.15)'
 
 * controls: start in the AZ connection
 vaz az 0 {vdd}
+vaz_n az_n 0 0
 voca oca 0 0
+voca_n oca_n 0 {vdd}
 vocb ocb 0 0
+vocb_n ocb_n 0 {vdd}
+vwin win 0 0
+vwin_n win_n 0 {vdd}
+vdump_n dump_n 0 {vdd}
 vsmp smp 0 0
+vsmp_n smp_n 0 {vdd}
 vrst rst 0 0
 
 xbias ibias vtrep vbp vcp vcn vdmp vdda 0 bias
-xgm xp xn lop lon spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdda 0 gm
+xgm xp xn lop lon spp spn snp snn az az_n oca oca_n ocb ocb_n win win_n dump_n
++ smp smp_n rst vtrep vbp vdmp vcm vdda 0 gm
 xlf spp spn snp snn lop lon rst vcp vcn vcm vdda 0 loop_filter
 
 * X and the PMOS gates are only capacitive in the windows, so they are
@@ -51,8 +59,13 @@ alter rxn = 1e6
 
 * window A with LOP/LON at VCM - 0.1, VCM and VCM + 0.1
 alter vaz dc = 0
+alter vaz_n dc = $vddv
 alter voca dc = $vddv
+alter voca_n dc = 0
+alter vwin dc = $vddv
+alter vwin_n dc = 0
 alter vsmp dc = $vddv
+alter vsmp_n dc = 0
 echo "levels 3" > headroom.dat
 foreach lvl -0.1 0 0.1
   let lv = $vcmv + $lvl

@@ -22,22 +22,32 @@ cpp inp 0 1p
 cpn inn 0 1p
 
 * static controls: chopper in phase A, Gm in window A, AZ connection first
-vcha cha 0 {vdd}
-vchb chb 0 0
-viso iso 0 0
+vcha_n cha_n 0 0
+vchb_n chb_n 0 {vdd}
+viso_n iso_n 0 {vdd}
 vaz az 0 {vdd}
+vaz_n az_n 0 0
 voca oca 0 0
+voca_n oca_n 0 {vdd}
 vocb ocb 0 0
+vocb_n ocb_n 0 {vdd}
+vwin win 0 0
+vwin_n win_n 0 {vdd}
+vdump_n dump_n 0 {vdd}
 vsmp smp 0 0
+vsmp_n smp_n 0 {vdd}
 vrst rst 0 0
 vsbh sbh 0 {vdd}
+vsbl sbl 0 0
 
 xin inp inn xp xn vref vref vref vref vref 0 0 0 0 0 0 0 ga gb gi 0 input_array
-xindrv cha chb iso ga gb gi vdda 0 input_driver
+xindrv cha_n chb_n iso_n ga gb gi vdda 0 input_driver
 xbias ibias vtrep vbp vcp vcn vdmp vdda 0 bias
-xgm xp xn lop lon spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdda 0 gm
+xgm xp xn lop lon spp spn snp snn az az_n oca oca_n ocb ocb_n win win_n dump_n
++ smp smp_n rst vtrep vbp vdmp vcm vdda 0 gm
 xlf spp spn snp snn lop lon rst vcp vcn vcm vdda 0 loop_filter
-xsar lop lon topp topn smp sbh sbh sbh sbh sbh sbh sbh sbh vref vdda 0 sar_array
+xsar lop lon topp topn smp smp_n sbh sbh sbh sbh sbh sbh sbh sbh
++ sbl sbl sbl sbl sbl sbl sbl sbl vref vdda 0 sar_array
 
 * wire loads of the channel, as in ip/channel.sp (the array's own buses are in
 * its extracted netlist)
@@ -87,8 +97,13 @@ alter rxp = 1
 alter rxn = 1
 alter rcm = 1e15
 alter vaz dc = 0
+alter vaz_n dc = $&v(vdda)
 alter voca dc = $&v(vdda)
+alter voca_n dc = 0
+alter vwin dc = $&v(vdda)
+alter vwin_n dc = 0
 alter vsmp dc = $&v(vdda)
+alter vsmp_n dc = 0
 noise v(lop, lon) vin lin 1 1meg 1meg
 setplot noise1
 * inoise_spectrum is already a density in V/rtHz

@@ -17,14 +17,23 @@ bib vsrc ibias i='ibref*(temper+273.15)/300.15'
 
 * AZ connection first
 vaz az 0 {vdd}
+vaz_n az_n 0 0
 voca oca 0 0
+voca_n oca_n 0 {vdd}
 vocb ocb 0 0
+vocb_n ocb_n 0 {vdd}
+vwin win 0 0
+vwin_n win_n 0 {vdd}
+vdump_n dump_n 0 {vdd}
 vsmp smp 0 0
+vsmp_n smp_n 0 {vdd}
 vrst rst 0 0
 vsbh sbh 0 {vdd}
+vsbl sbl 0 0
 
 xbias ibias vtrep vbp vcp vcn vdmp vdda 0 bias
-xgm xp xn lopb lonb spp spn snp snn az oca ocb smp rst vtrep vbp vdmp vcm vdda 0 gm
+xgm xp xn lopb lonb spp spn snp snn az az_n oca oca_n ocb ocb_n win win_n dump_n
++ smp smp_n rst vtrep vbp vdmp vcm vdda 0 gm
 xlf spp spn snp snn lopa lona rst vcp vcn vcm vdda 0 loop_filter
 
 * X networks: 107 units each, plus the extra unit
@@ -33,7 +42,8 @@ xcxp xp 0 cap_cmim w='wu*(nx-sqrt(nx*nx-nx))' l='wu*(nx+sqrt(nx*nx-nx))'
 xcxn xn 0 cap_cmim w='wu*(nx-sqrt(nx*nx-nx))' l='wu*(nx+sqrt(nx*nx-nx))'
 
 * SAR array on the loop filter side, bottom plates at VREF as in the windows
-xsar lopa lona topp topn smp sbh sbh sbh sbh sbh sbh sbh sbh vref vdda 0 sar_array
+xsar lopa lona topp topn smp smp_n sbh sbh sbh sbh sbh sbh sbh sbh
++ sbl sbl sbl sbl sbl sbl sbl sbl vref vdda 0 sar_array
 
 * wire loads of the channel
 xwxp xp 0 cparasitic c=12f
@@ -125,8 +135,13 @@ alter rxn = 1
 alter rcm = 1e15
 alter vgsw dc = 0
 alter vaz dc = 0
+alter vaz_n dc = $&v(vdda)
 alter voca dc = $&v(vdda)
+alter voca_n dc = 0
+alter vwin dc = $&v(vdda)
+alter vwin_n dc = 0
 alter vsmp dc = $&v(vdda)
+alter vsmp_n dc = 0
 alter vaz_ac ac = 0
 alter vcm_ac ac = 1
 ac dec 20 1 1g
