@@ -10,6 +10,10 @@ vck ck_src 0 pwl(0 0 40n 0 41n {vdd}
 + 162.5n {vdd} 163.5n 0   225n 0 226n {vdd}   287.5n {vdd} 288.5n 0   350n 0 351n {vdd}   412.5n {vdd} 413.5n 0
 + 1162.5n 0 1163.5n {vdd} 1225n {vdd} 1226n 0 1287.5n 0 1288.5n {vdd} 1350n {vdd} 1351n 0 1412.5n 0 1413.5n {vdd})
 rck ck_src ckc 1k
+vck_n ck_n_src 0 pwl(0 {vdd} 40n {vdd} 41n 0
++ 162.5n 0 163.5n {vdd} 225n {vdd} 226n 0 287.5n 0 288.5n {vdd} 350n {vdd} 351n 0 412.5n 0 413.5n {vdd}
++ 1162.5n {vdd} 1163.5n 0 1225n 0 1226n {vdd} 1287.5n {vdd} 1288.5n 0 1350n 0 1351n {vdd} 1412.5n {vdd} 1413.5n 0)
+rck_n ck_n_src ckc_n 1k
 
 * top-plate stand-in
 * Each input is a floating 16-unit array whose bottom plate moves with every edge, so that the
@@ -35,7 +39,7 @@ rdc_p dc_p inp 1g
 rdc_n dc_n inn 1g
 bvd vd 0 v=v(inp)-v(inn)
 
-xdut inp inn ckc out vdda 0 comparator
+xdut inp inn ckc ckc_n out vdda 0 comparator
 
 * next stage
 cload out 0 5f

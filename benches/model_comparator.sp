@@ -9,6 +9,8 @@ vdda vdda 0 {vdd}
 * falling one. The model bench reads the decisions at these instants.
 vck ck_src 0 pulse(0 {vdd} 40n 1n 1n 61.5n 125n)
 rck ck_src ckc 1k
+vck_n ck_n_src 0 pulse({vdd} 0 40n 1n 1n 61.5n 125n)
+rck_n ck_n_src ckc_n 1k
 
 * top-plate stand-in, as in the comparator bench, at VCM
 * The top plates start 3 mV apart (INN higher), and the bottom plates move
@@ -28,7 +30,7 @@ rdc_p dc_p inp 1g
 rdc_n dc_n inn 1g
 bvd vd 0 v=v(inp)-v(inn)
 
-xdut inp inn ckc out vdda 0 comparator
+xdut inp inn ckc ckc_n out vdda 0 comparator
 
 * next stage
 cload out 0 5f
