@@ -9,7 +9,7 @@ xck_n2 ck CKC_N AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives the del
 xck_p2 ck CKC_N VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 
 * delay line
-* Two inverters, each on a cmim of about 60 fF, give about 12 ns at tt.
+* Two inverters, each on a cmim of about 58 fF, give about 12 ns at tt.
 * Every node slews a few ns, so no stage turns a slow ramp into a fast edge.
 * The capacitor keeps each node within a few tens of mV of the rails: with
 * long gates and no capacitor, the gate charge of each stage kicked its output
@@ -18,10 +18,10 @@ xck_p2 ck CKC_N VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal
 * at every decision.
 xd1_n delay1 ck AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ long, sets the falling delay with xdc1
 xd1_p delay1 ck VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ shorter than the NMOS for equal rise and fall
-xdc1 delay1 AVSS cap_cmim w=6.4u l=6.4u $ about 60 fF, sets the delay and holds the node
+xdc1 delay1 AVSS cap_cmim w=6.25u l=6.25u $ about 58 fF, sets the delay and holds the node
 xd2_n delay2 delay1 AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ as xd1_n
 xd2_p delay2 delay1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ as xd1_p
-xdc2 delay2 AVSS cap_cmim w=6.4u l=6.4u $ as xdc1
+xdc2 delay2 AVSS cap_cmim w=6.25u l=6.25u $ as xdc1
 xdi_n dl_n delay2 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, squares the delayed edge
 xdi_p dl_n delay2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal edges
 xds_n dl dl_n AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, XNOR input
