@@ -10,8 +10,13 @@ C2, and the first transistor runs added C3. The first landed channel was then
 read and simulated again in the same way, at crossed corners and from its CI
 decks, which gave R7 to R12, and the repairs added C4 and C5. The
 real-number model, the accumulator and the flow were read and run the same
-way when they landed, which gave M1 to M3. The table keeps
-each case, what was done about it and the test or run that covers it now.
+way when they landed, which gave M1 to M3. The channel with its model, logic
+and drawn array was read and simulated once more, which gave R13 to R24, of
+which R16 and R20 to R22 are taken here. The complementary control lines
+that now run from the sequencer to every leaf, a change of the blocks'
+interface, were read and simulated by one reviewer who had no part in them,
+which gave S1 to S6. The table keeps each case, what was done about it and
+the test or run that covers it now.
 Figures come from the schematic unless they say extracted.
 
 .. list-table::
@@ -232,3 +237,106 @@ Figures come from the schematic unless they say extracted.
        to 4.125 periods. A release before a rising edge, as in every channel
        bench, is unchanged.
      - the logic bench (reset length after every cause)
+   * - R16
+     - The drawn array ran seven Metal3 bit lines 0.3 µm apart under every
+       column: 101 fF between neighbouring bottom-plate nets, 117 fF from
+       the MSB line to the CAC plate (extracted). DAC settling went from
+       17.1 ns (schematic) to 26.8 ns at ss_cold and read 29.23 ns of 30 at
+       ss, 1.08 V and 85 °C.
+     - serious
+     - Each column carries only the tracks of its own groups, on Metal3 and
+       Metal2 in turn, with the MSB and CAC tracks at opposite edges and an
+       AVSS Metal4 sheet under the plates. The worst pair is 12.1 fF and the
+       MSB to CAC 15.3 fF; DAC settling reads 23.0 ns at ss_cold and
+       25.1 ns at ss, 1.08 V and 85 °C (extracted, ``signoff sim`` of
+       ``dac_settle`` on commit 41f477e). The array's ratio error rose from
+       0.016 % to 0.027 % at tt, still far inside 0.2 %.
+     - ``coupling`` bench of the input_array configuration, rows
+       ``array_bit_coupling`` and ``array_msb_cac_coupling``;
+       ``dac_settling`` and the new ``dac_settling_crossed``; ``array_ratio``
+   * - R20
+     - The noise bench counted its own source resistors and the pre-layout
+       12 fF at X, 81.10 nV/rtHz at ff_hot, and the README blamed the
+       extracted wiring for the stretch miss.
+     - minor
+     - The electrode's resistors are noiseless in the bench and X carries
+       the routed 4 fF of the channel, with the array extracted. The bench
+       prints the channel's own noise (the unchopped figure times √2 for
+       the integration duty) beside the row at every corner.
+     - ``noise`` at every corner (``vn_nv`` and ``channel_vn_nv``)
+   * - R21
+     - ``make core`` grepped netgen's "Circuits match uniquely", which
+       netgen prints before "Property errors were found": an LSB unit of
+       2.5 µm passed.
+     - minor
+     - ``make core`` needs netgen's final result line and fails on any
+       property error.
+     - ``tests/lvs.test``: the planted patch ``tests/faults/lvs_lsb_size.patch``
+       on a copy of the tree fails ``make core``'s LVS step
+   * - R22
+     - XP carried 35.8 fF to AVSS and XN 23.8 fF, because columns 0 and 11
+       (both side P) faced the ring's TopMetal1 straps.
+     - minor
+     - The sides are balanced: 40.02 and 40.03 fF (extracted), by raising
+       XN. X then carries about 4 fF more than before, which the noise
+       figure includes.
+     - ``coupling`` bench, row ``array_x_balance``
+   * - S1
+     - The leaves' ports changed with the complementary controls while the
+       block benches still wired the old ones: eight block benches, and the
+       model and agreement benches built from them, stopped with "Too few
+       parameters for subcircuit".
+     - fatal for CI
+     - Every block bench drives the complements, window and dump from its
+       own sources with the same edges and impedance as their true lines.
+     - the whole ``signoff run`` of the channel
+   * - S2
+     - The input driver kept eight ports but now takes CHA_N, CHB_N and
+       ISO_N, so a bench still wiring CHA, CHB and ISO would run with the
+       chopper off and no error (GA at 0 V where the bench wants it on).
+     - serious
+     - The charge, dac_settle and noise benches drive the complements.
+     - ``input_ratio``, ``input_injection`` and ``noise`` against their
+       earlier figures
+   * - S3
+     - ngspice ignores case, so the gm's inner node ``win`` (the inverter of
+       WIN_N) was the WIN line itself: the sequencer's line and the inverter
+       drove one net and the replica tail switch sat on the line, 46 µA a
+       WIN edge from the line in a block deck, up to 112 µA with the two
+       lines 0.5 ns apart. The same slip as C5.
+     - serious for a chip, minor in simulation
+     - The node is ``win_buf``. A check reads every leaf and fails on an
+       inner node named like a port in another case.
+     - ``tests/netnames.test`` (``scripts/netnames.tcl``)
+   * - S4
+     - The analog blocks now take 47 control lines in place of 24, and
+       ``loop_logic``, the block that goes through the flow, did not bring
+       out the new ones, so the simulated interface could not be built
+       from the project's own logic. Nothing bounds the skew between a
+       line and its complement.
+     - serious for the chip block
+     - ``loop_logic`` brings out every line, and the flow constrains all of
+       its outputs (setup slack 1.01 ns, hold slack 0.13 ns, no route
+       violation). The skew between a pair is not bounded yet: it belongs
+       to the frontend macro and its pin table.
+     - ``flow`` rows; the logic bench checks every complement and the
+       decode at every half cycle
+   * - S5
+     - The ``d_cosim`` deck of ``make logic`` listed the old 30 nodes, so
+       ``d_cosim`` only warned of 30/56 outputs and nothing checked the
+       complements through the bridges.
+     - moderate
+     - The deck takes both output vectors and ``scripts/periodtable.tcl``
+       checks every complement, WIN, WIN_N and DUMP_N against its controls
+       twice a half cycle and fails on any level between 20 % and 80 % of
+       the supply.
+     - ``make logic``; ``tests/periodtable.test``
+   * - S6
+     - The plan's ports section and the tool notes still speak of one
+       output vector of the sequencer and of the blocks' own buffers for
+       every control.
+     - minor
+     - The project's own documents (doc/channel.rst, doc/logic.rst) describe
+       the two vectors and the complements; the shared plan and notes were
+       not edited here.
+     - reading

@@ -38,16 +38,10 @@ through the stock OpenROAD flow of ihp-sg13g2 (`make logic`, `make flow`).
 ## Results
 
 The table is spec/table.md of the whole `signoff run signoff/channel.toml`
-that `.ci/run` made on a clean clone of commit ca94d4f ("Noise and gm_loop
-benches converge their operating points with rshunt in their own decks, as
-the stability bench does"), with an empty HOME. It ended SIGNOFF PASS, and so
-did `signoff/input_array.toml` (DRC, LVS, extraction, the array's CAC to DAC
-ratio and the layout and schematic faults). Both planted faults of the
-channel were caught: the sequencer's unequal windows by the logic bench, and
-the MSB unit wired to bit 3 by the model's SNDR (about 24 dB at tt in a
-`signoff sim` of a patched copy). Later commits changed only documents and
-plots. The noise stretch goal is missed at ff_hot (81.1 nV/rtHz), where the
-extracted wiring at X raises the noise gain.
+that `.ci/run` made on a clean clone of commit b4fcc78 ("Comparator delay
+capacitors at 6.25 um, so the decision time at ss_cold stays at its earlier
+37.3 ns"), with an empty HOME, restricted to two cores (`taskset -c 0,1`).
+@@VERDICT@@ Later commits changed only documents.
 
 Worst is the worst corner's figure, and Least and Greatest span the corners,
 the crossed supply and temperature ends of the block rows, and the mismatch
@@ -55,13 +49,6 @@ samples. signoff calls every row "on the schematic" because most leaves are
 schematics: the benches that hold the input array (function, gain, offset,
 recovery, common_mode, charge, dac_settle, noise, model and agreement) simulate it
 as extracted from its layout, and the linearity row comes from the model.
-
-The whole `.ci/run` took 37 min 3 s of wall time on 8 cores and 256
-CPU-minutes of user time, over the budget of 150 CPU-minutes (`ci_cpu_time`
-in `signoff/pending`, and doc/failures/ci-cpu-time.rst). A second clean-clone
-run, of commit 40625e1, which changed only documents and plots, ended SIGNOFF
-PASS for both configurations with every figure the same, in 44 min 11 s and
-309 CPU-minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -106,6 +93,24 @@ PASS for both configurations with every figure the same, in 44 min 11 s and
 | CAC against the DAC, from the balance codes at +40 mV and -40 mV (input_array and dac_driver) | at most 0.2 | 0.041986 | % | tt | 0.030587 | 0.041986 | met on the schematic |
 | input-side switch injection through the source resistance, referred to the input | at most 300 | 6.224 | uV | ss_cold | 3.7622 | 6.224 | met on the schematic |
 | DAC bottom plates settled to 0.1 % of VREF after a bit change | at most 30 | 26.826 | ns | ss_cold | 16.541 | 26.826 | met on the schematic |
+
+## Simulation cost
+
+The channel transients dominate CI. Each simulates the whole channel from a
+supply ramp through the sequencer's reset of four periods, whose first three
+codes are masked, and stops after its last code:
+
+| bench | simulated per run | runs in CI | in all |
+|---|---|---|---|
+| function | 41.1 µs | 3 | 123.3 µs |
+| gain (external input and test mode side by side) | 42.6 + 43.6 µs | 3 | 258.6 µs |
+| offset | 23.6 µs | 3 + 6 mismatch samples | 212.4 µs |
+| recovery | 25.6 µs | 3 | 76.8 µs |
+| common_mode | 30.6 µs | 3 | 91.8 µs |
+| agreement (+40 mV and -40 mV side by side) | 2 × 23.6 µs | 1 | 47.2 µs |
+| all | | | 810.1 µs |
+
+@@COST@@
 
 ## Use
 
@@ -202,7 +207,7 @@ The project needs these tools, which the machine image provides:
 | `flow/` | the OpenROAD flow's configuration and constraints of `loop_logic`, and its timing session |
 | `model/` | the real-number model of the analog side and its testbench top |
 | `benches/` | ngspice benches, and `codes.tcl`, which turns loop codes into figures |
-| `scripts/` | Tcl measurement code (`spectrum.tcl` gives the SNDR of a code record), the deck runner of the gain bench, and the scripts of `make typ`, `make testmode`, `make corners`, `make flow` and the `d_cosim` check of `make logic` |
+| `scripts/` | Tcl measurement code (`spectrum.tcl` gives the SNDR of a code record, `coupling.tcl` the extracted array's wiring capacitances), the deck runner of the gain bench, the check that no leaf names an inner node like one of its ports (`netnames.tcl`), and the scripts of `make typ`, `make testmode`, `make corners`, `make flow` and the `d_cosim` check of `make logic` |
 | `signoff/` | the configuration, the locked rows (`channel.limits.toml`) and the pending list |
 | `tests/` | tcltest files, the logic bench, reset test and `d_cosim` deck (`tests/logic/`), test cases and planted faults |
 | `layout/` | the Magic script that draws the input array, its LVS extraction and the picture script |
