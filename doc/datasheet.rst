@@ -117,7 +117,7 @@ Electrical characteristics
 --------------------------
 
 The figures are those of the whole ``signoff run signoff/channel.toml`` that
-``.ci/run`` made on a clean clone of commit ca94d4f, with an empty HOME
+``.ci/run`` made on a clean clone of commit b4fcc78, with an empty HOME
 (SIGNOFF PASS). "Transistors" means the schematics of every leaf with
 estimated wire loads and the input array as extracted from its layout, with
 the sequencer in ngspice through ``d_cosim``. "Model" means the real-number
@@ -138,21 +138,21 @@ specification's limit.
      - limit
      - from
    * - mean code at +20 mV against 21.5, 32 codes (LSB)
-     - 0.094
-     - 0.094
+     - 0.063
+     - 0.063
      - 0.063
      - at most 0.5
      - transistors, ``function``
    * - gain error, mean codes at +40 mV and -40 mV (%)
      - 1.04
-     - 0.78
+     - 1.04
      - 1.04
      - at most 3
      - transistors, ``gain``
    * - input-referred offset, shorted inputs (mV)
-     - 0
-     - 0
-     - 0
+     - 0.00
+     - 0.00
+     - 0.21
      - at most 1
      - transistors, ``offset``
    * - offset over 6 mismatch samples, worst (mV)
@@ -163,36 +163,36 @@ specification's limit.
      - transistors, ``offset``
    * - code error from the third sample after a 0 to +45 mV step (LSB)
      - 0.875
-     - 0.75
+     - 0.750
      - 0.875
      - at most 1
      - transistors, ``recovery``
    * - input-referred noise of the unchopped Gm at 1 MHz (nV/rtHz)
-     - 71.4
-     - 67.9
-     - 81.1
+     - 68.9
+     - 65.5
+     - 78.5
      - at most 120 (stretch 80)
      - schematic with the extracted array, ``noise`` (.noise estimate)
    * - analog supply and reference power (µW)
-     - 3.76
+     - 3.69
      -
      -
      - at most 15
      - transistors, ``function``
    * - test-mode gain against external-input gain (%)
      - 0.66
-     - 0.79
+     - 1.05
      - 0.66
      - at most 3
      - transistors, ``gain``
    * - SNDR, 80 mVpp at 90 Hz, 500 Hz band, worst of 10 array draws (dB)
-     - 65.4
-     - 65.7
-     - 65.0
+     - 62.4
+     - 62.6
+     - 62.1
      - at least 60
      - model, ``model``
    * - model gain against transistor gain at ±40 mV (%)
-     - 0
+     - 0.00
      -
      -
      - at most 1
@@ -204,9 +204,9 @@ specification's limit.
      - at most 1
      - transistors, ``function``
    * - mean code error at ±20 mV input common mode (LSB)
-     - 0.1
-     - 0.1
-     - 0.1
+     - 0.10
+     - 0.10
+     - 0.10
      - at most 0.5
      - transistors, ``common_mode``
    * - phase margin, Gm in auto-zero (deg)
@@ -222,44 +222,50 @@ specification's limit.
      - at least 45
      - schematic, ``stability``
    * - loop gain k a period (SAR LSB per input LSB)
-     - 1.019
-     - 0.914
+     - 1.020
+     - 0.915
      - 1.076
      - 0.8 to 1.2
      - schematic, ``gm_loop``
    * - integrator loss a period (%)
-     - 0.030
-     - 0.026
-     - 0.015
+     - 0.044
+     - 0.041
+     - 0.022
      - at most 0.5
      - schematic, ``gm_loop``
    * - comparator decision, 3 mV (ns)
-     - 16.7
-     - 37.6
-     - 12.3
+     - 16.1
+     - 37.3
+     - 11.6
      - at most 45
      - schematic, ``comparator``
    * - CAC against the DAC (%)
-     - 0.042
-     - 0.038
-     - 0.031
+     - 0.043
+     - 0.040
+     - 0.032
      - at most 0.2
      - extracted array with its drivers, ``charge``
 
 The logic passes its own bench and its reset test (0 failed checks, 0
-unknown outputs). Through the OpenROAD flow of ihp-sg13g2, ``loop_logic``
-has a worst setup slack of 1.03 ns and a worst hold slack of 0.12 ns over
-the slow and fast corners with a 5 % derate, and 0 route and antenna
-violations. The drawn input array passes DRC and LVS, and its CAC to DAC
-ratio on the extracted layout is off by 0.016 %, and by at most 0.076 % over
-6 samples of the kit's mismatch, against a limit of 0.2 % (``signoff run
-signoff/input_array.toml`` in the same CI run).
+unknown outputs), which check every control line and its complement at
+every half cycle. Through the OpenROAD flow of ihp-sg13g2, ``loop_logic``
+has a worst setup slack of 1.01 ns and a worst hold slack of 0.13 ns
+over the slow and fast corners with a 5 % derate, and 0 route and
+antenna violations. The drawn input array passes DRC and LVS, and its CAC to
+DAC ratio on the extracted layout is off by 0.028 %, and by at most
+0.13 % over 6 samples of the kit's mismatch, against a limit of 0.2 %
+(``signoff run signoff/input_array.toml`` in the same CI run). Its bit lines
+couple by at most 12.1 fF between two DAC or CT nets and 15.3 fF from
+the MSB to the CAC plate, and XP and XN differ by 0.003 fF to AVSS.
 
 The noise row is the .noise estimate of the unchopped Gm, with the noise
-gain of X. The integration windows take half of each period, so the
-channel's own input noise is about √2 above it, about 101 nV/rtHz at tt,
-which the model uses. The stretch goal of 80 nV/rtHz is met at tt and
-ss_cold and missed at ff_hot (81.1).
+gain of X (the extracted array and the routed 4 fF of the channel) and with
+the electrode's 10 kOhm resistors noiseless, since their noise is the
+source's. The integration windows take half of each period, so the
+channel's own input noise is √2 above it: 97.5, 92.6 and 111.0 nV/rtHz at
+tt, ss_cold and ff_hot (``channel_vn_nv`` of the ``noise`` bench in the run
+above), which the model uses. The stretch goal of 80 nV/rtHz is met at every
+corner.
 
 Plots
 -----
@@ -287,5 +293,5 @@ the specification's limit applies.
 .. image:: input_array.png
 
 The drawn input array: 214 cap_cmim units of 3.5 µm in a common-centroid
-pattern with a ring of dummies, and the six chopper and isolation switches
-beside it (``make core``).
+pattern with a ring of dummies and a column of dummies down the middle, and
+the six chopper and isolation switches beside it (``make core``).

@@ -262,7 +262,10 @@ Figures come from the schematic unless they say extracted.
      - The electrode's resistors are noiseless in the bench and X carries
        the routed 4 fF of the channel, with the array extracted. The bench
        prints the channel's own noise (the unchopped figure times √2 for
-       the integration duty) beside the row at every corner.
+       the integration duty) beside the row at every corner: 68.9, 65.5 and
+       78.5 nV/rtHz for the row and 97.5, 92.6 and 111.0 for the channel at
+       tt, ss_cold and ff_hot (clean-clone CI run of b4fcc78), so the
+       stretch goal is met at every corner.
      - ``noise`` at every corner (``vn_nv`` and ``channel_vn_nv``)
    * - R21
      - ``make core`` grepped netgen's "Circuits match uniquely", which

@@ -138,3 +138,9 @@ three more gates, and the input chopper's and the plate drivers'
 break-before-make chains are the last gates that switch one after another
 on an edge. The sequencer cannot make those non-overlaps itself: its edges
 are 62.5 ns apart, which would cost the blanks that X settles in.
+
+The whole ``.ci/run`` of b4fcc78 on a clean clone, on all eight cores and
+alone on the machine, ended SIGNOFF PASS for both configurations in 52 min
+33 s of wall time and 362 CPU-minutes of user time. With about eleven
+simulations at a time on eight cores, each took up to twice its CPU time
+alone, as above.

@@ -40,8 +40,18 @@ through the stock OpenROAD flow of ihp-sg13g2 (`make logic`, `make flow`).
 The table is spec/table.md of the whole `signoff run signoff/channel.toml`
 that `.ci/run` made on a clean clone of commit b4fcc78 ("Comparator delay
 capacitors at 6.25 um, so the decision time at ss_cold stays at its earlier
-37.3 ns"), with an empty HOME, restricted to two cores (`taskset -c 0,1`).
-@@VERDICT@@ Later commits changed only documents.
+37.3 ns"), with an empty HOME, on the eight cores of this machine.
+It ended SIGNOFF PASS, and so did `signoff/input_array.toml` (DRC, LVS,
+extraction, the array's CAC to DAC ratio, its wiring couplings and the
+layout and schematic faults), and tcltest passed 280 of 280. Both planted
+faults of the channel were caught: the sequencer's unequal windows by the
+logic bench, and the MSB unit wired to bit 3 by the model's SNDR. The noise
+stretch goal is now met at every corner (78.5 nV/rtHz at ff_hot), since the
+bench leaves out its source resistors' noise and carries the routed wiring
+at X. The model's worst draw reads 62.1 to 62.6 dB where the earlier run read
+65.0 to 65.7: the re-routed array numbers its units differently in the
+extracted netlist, so each seed's mismatch lands on other units (the nominal
+array reads 71.2 dB at tt). Later commits changed only documents.
 
 Worst is the worst corner's figure, and Least and Greatest span the corners,
 the crossed supply and temperature ends of the block rows, and the mismatch
@@ -52,47 +62,48 @@ as extracted from its layout, and the linearity row comes from the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| mean code at +20 mV against ideal, typical | at most 0.5 | 0.09375 | LSB | tt | 0.09375 | 0.09375 | met on the schematic |
-| mean code at +20 mV against ideal | at most 0.5 | 0.09375 | LSB | tt | 0.0625 | 0.09375 | met on the schematic |
-| gain error from the mean codes at +40 mV and -40 mV, array extracted | at most 3 | 1.0417 | % | tt | 0.78125 | 1.0417 | met on the schematic |
-| input-referred offset, shorted inputs | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| input-referred offset over mismatch | at most 1 | 0.20833 | mV | tt sample 3 | 0 | 0.20833 | met on the schematic |
+| mean code at +20 mV against ideal, typical | at most 0.5 | 0.0625 | LSB | tt | 0.0625 | 0.0625 | met on the schematic |
+| mean code at +20 mV against ideal | at most 0.5 | 0.0625 | LSB | tt | 0.0625 | 0.0625 | met on the schematic |
+| gain error from the mean codes at +40 mV and -40 mV, array extracted | at most 3 | 1.0417 | % | tt | 1.0417 | 1.0417 | met on the schematic |
+| input-referred offset, shorted inputs | at most 1 | 0.20833 | mV | ff_hot | 0 | 0.20833 | met on the schematic |
+| input-referred offset over mismatch | at most 1 | 0.20833 | mV | tt sample 4 | 0 | 0.20833 | met on the schematic |
 | code error from the third loop sample after a 0 to +45 mV step | at most 1 | 0.875 | LSB | tt | 0.75 | 0.875 | met on the schematic |
-| input-referred thermal noise of the unchopped Gm at 1 MHz, with noise gain (.noise estimate) | at most 120 | 81.102 | nV/rtHz | ff_hot | 67.894 | 81.102 | met on the schematic |
-| stretch goal for the same noise | at most 80 | 81.102 | nV/rtHz | ff_hot | 67.894 | 81.102 | missed on the schematic (stretch) |
-| analog supply and reference power | at most 15 | 3.7585 | uW | tt | 3.7585 | 3.7585 | met on the schematic |
-| gain from the test charge against external-input gain | at most 3 | 0.7874 | % | ss_cold | 0.6579 | 0.7874 | met on the schematic |
-| SNDR in 500 Hz for an 80 mVpp 90 Hz sine, on the model | at least 60 | 65 | dB | ff_hot | 65 | 65.69 | met on the schematic |
+| input-referred thermal noise of the unchopped Gm at 1 MHz, with noise gain (.noise estimate) | at most 120 | 78.497 | nV/rtHz | ff_hot | 65.505 | 78.497 | met on the schematic |
+| stretch goal for the same noise | at most 80 | 78.497 | nV/rtHz | ff_hot | 65.505 | 78.497 | met on the schematic (stretch) |
+| analog supply and reference power | at most 15 | 3.6859 | uW | tt | 3.6859 | 3.6859 | met on the schematic |
+| gain from the test charge against external-input gain | at most 3 | 1.0526 | % | ss_cold | 0.6579 | 1.0526 | met on the schematic |
+| SNDR in 500 Hz for an 80 mVpp 90 Hz sine, on the model | at least 60 | 62.08 | dB | ff_hot | 62.08 | 62.6 | met on the schematic |
 | phase margin of the Gm in its auto-zero connection | at least 45 | 92 | deg | ss_cold | 92 | 95.42 | met on the schematic |
 | phase margin of the common-mode loop | at least 45 | 88.32 | deg | ff_hot | 88.32 | 88.51 | met on the schematic |
 | code error from the third valid code after a supply ramp from 0 V and the start-up reset, +20 mV | at most 1 | 0.5 | LSB | tt | 0.5 | 0.5 | met on the schematic |
 | mean-code gain of the model against the transistors | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| worst setup slack at slow and fast corners, 5% derate | at least 0 | 1.0304 | ns | tt | 1.0304 | 1.0304 | met |
-| worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1195 | ns | tt | 0.1195 | 0.1195 | met |
+| worst setup slack at slow and fast corners, 5% derate | at least 0 | 1.0116 | ns | tt | 1.0116 | 1.0116 | met |
+| worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1269 | ns | tt | 0.1269 | 0.1269 | met |
 | detailed-route and antenna violations | at most 0 | 0 | count | tt | 0 | 0 | met |
 | smallest VDS less 4 UT over the Gm and cascode stack, LOP at VCM and VCM +- 0.1 V | at least 0 | 21.088 | mV | ss_cold | 21.088 | 35.306 | met on the schematic |
 | output resistance at LOP in the window connection | at least 100 | 117.99 | MOhm | ff_hot | 117.99 | 157.75 | met on the schematic |
-| differential loss of the integrator per period, hold and windows | at most 0.5 | 0.030193 | % | tt | 0.014713 | 0.030193 | met on the schematic |
-| loop gain per period, in SAR LSB for one input LSB | at least 0.8, at most 1.2 | 0.91374 |  | ss_cold | 0.91374 | 1.0762 | met on the schematic |
-| LOP/LON common mode against VCM 10 periods after a common-mode kick | at most 20 | 11.432 | mV | ff_hot | 7.6449 | 11.432 | met on the schematic |
-| size of that common-mode kick, so that the refresh row has something to pull back | at least 40 | 51.203 | mV | ss_cold | 51.203 | 59.174 | met on the schematic |
+| differential loss of the integrator per period, hold and windows | at most 0.5 | 0.043507 | % | tt | 0.022398 | 0.043507 | met on the schematic |
+| loop gain per period, in SAR LSB for one input LSB | at least 0.8, at most 1.2 | 0.91489 |  | ss_cold | 0.91489 | 1.0761 | met on the schematic |
+| LOP/LON common mode against VCM 10 periods after a common-mode kick | at most 20 | 11.639 | mV | ff_hot | 7.6597 | 11.639 | met on the schematic |
+| size of that common-mode kick, so that the refresh row has something to pull back | at least 40 | 51.223 | mV | ss_cold | 51.223 | 59.39 | met on the schematic |
 | smallest VDS less 4 UT over the Gm and cascode stack, at 0 and 85 C by 1.08 and 1.32 V | at least 0 | 16.56 | mV | ff_hot temp=0 vdd=1.08 | 16.56 | 36.518 | met on the schematic |
-| output resistance at LOP, at 0 and 85 C by 1.08 and 1.32 V | at least 100 | 109.77 | MOhm | ss_cold temp=85 vdd=1.32 | 109.77 | 191.87 | met on the schematic |
-| differential loss of the integrator per period, at 0 and 85 C by 1.08 and 1.32 V | at most 0.5 | 0.064519 | % | ss_cold temp=85 vdd=1.08 | 0.00085949 | 0.064519 | met on the schematic |
-| loop gain per period in SAR LSB, at 0 and 85 C by 1.08 and 1.32 V | at least 0.8, at most 1.2 | 1.1396 |  | ff_hot temp=0 vdd=1.32 | 0.87049 | 1.1396 | met on the schematic |
-| LOP/LON common mode against VCM after the common-mode kick, at 0 and 85 C by 1.08 and 1.32 V | at most 20 | 12.548 | mV | ff_hot temp=0 vdd=1.32 | 6.5588 | 12.548 | met on the schematic |
-| size of the common-mode kick, at 0 and 85 C by 1.08 and 1.32 V | at least 40 | 48.333 | mV | ss_cold temp=85 vdd=1.32 | 48.333 | 62.677 | met on the schematic |
-| LOP/LON common mode against VCM in the first window after the start-up reset | at most 20 | 3.2032 | mV | ff_hot | 1.6541 | 3.2032 | met on the schematic |
+| output resistance at LOP, at 0 and 85 C by 1.08 and 1.32 V | at least 100 | 109.78 | MOhm | ss_cold temp=85 vdd=1.32 | 109.78 | 191.87 | met on the schematic |
+| differential loss of the integrator per period, at 0 and 85 C by 1.08 and 1.32 V | at most 0.5 | 0.081897 | % | ss_cold temp=85 vdd=1.32 | 0.013091 | 0.081897 | met on the schematic |
+| loop gain per period in SAR LSB, at 0 and 85 C by 1.08 and 1.32 V | at least 0.8, at most 1.2 | 1.142 |  | ff_hot temp=0 vdd=1.32 | 0.87149 | 1.142 | met on the schematic |
+| LOP/LON common mode against VCM after the common-mode kick, at 0 and 85 C by 1.08 and 1.32 V | at most 20 | 12.897 | mV | ff_hot temp=0 vdd=1.32 | 6.5599 | 12.897 | met on the schematic |
+| size of the common-mode kick, at 0 and 85 C by 1.08 and 1.32 V | at least 40 | 48.402 | mV | ss_cold temp=85 vdd=1.32 | 48.402 | 62.725 | met on the schematic |
+| LOP/LON common mode against VCM in the first window after the start-up reset | at most 20 | 3.4285 | mV | ff_hot | 1.6817 | 3.4285 | met on the schematic |
 | mean code at +20 mV against ideal, at +20 mV and at -20 mV input common mode | at most 0.5 | 0.1 | LSB | tt | 0.1 | 0.1 | met on the schematic |
-| LOP/LON common mode against VCM after 10 periods at each input common mode | at most 100 | 31.175 | mV | ff_hot | 26.589 | 31.175 | met on the schematic |
-| CKC edge to a valid OUT for 3 mV of either sign, input common mode 0.40 V and 0.60 V | at most 45 | 37.577 | ns | ss_cold | 12.284 | 37.577 | met on the schematic |
+| LOP/LON common mode against VCM after 10 periods at each input common mode | at most 100 | 30.927 | mV | ff_hot | 26.282 | 30.927 | met on the schematic |
+| CKC edge to a valid OUT for 3 mV of either sign, input common mode 0.40 V and 0.60 V | at most 45 | 37.255 | ns | ss_cold | 11.577 | 37.255 | met on the schematic |
 | wrong decisions of the SAR array and comparator over 25 decisions of five known inputs | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| differential charge returned to LOP/LON when the top plates reconnect | at most 1.5 | 0.17171 | fC | ff_hot | 0.081545 | 0.17171 | met on the schematic |
-| CAC against the DAC, from the balance codes at +40 mV and -40 mV (input_array and dac_driver) | at most 0.2 | 0.041986 | % | tt | 0.030587 | 0.041986 | met on the schematic |
-| input-side switch injection through the source resistance, referred to the input | at most 300 | 6.224 | uV | ss_cold | 3.7622 | 6.224 | met on the schematic |
-| DAC bottom plates settled to 0.1 % of VREF after a bit change | at most 30 | 26.826 | ns | ss_cold | 16.541 | 26.826 | met on the schematic |
+| differential charge returned to LOP/LON when the top plates reconnect | at most 1.5 | 0.1714 | fC | ff_hot | 0.1239 | 0.1714 | met on the schematic |
+| CAC against the DAC, from the balance codes at +40 mV and -40 mV (input_array and dac_driver) | at most 0.2 | 0.043318 | % | tt | 0.032237 | 0.043318 | met on the schematic |
+| input-side switch injection through the source resistance, referred to the input | at most 300 | 6.4663 | uV | ss_cold | 3.8892 | 6.4663 | met on the schematic |
+| DAC bottom plates settled to 0.1 % of VREF after a bit change | at most 30 | 22.943 | ns | ss_cold | 14.171 | 22.943 | met on the schematic |
+| DAC bottom plates settled to 0.1 % of VREF after a bit change, at 0 and 85 C by 1.08 and 1.32 V | at most 30 | 25.046 | ns | ss_cold temp=85 vdd=1.08 | 12.306 | 25.046 | met on the schematic |
 
 ## Simulation cost
 
@@ -110,7 +121,23 @@ codes are masked, and stops after its last code:
 | agreement (+40 mV and -40 mV side by side) | 2 × 23.6 µs | 1 | 47.2 µs |
 | all | | | 810.1 µs |
 
-@@COST@@
+The function bench at tt took 20.1 CPU-s a simulated µs on commit b4fcc78,
+run beside three other simulations on this machine, against 27.6 for the
+channel as landed (commit 426a2c4) under the same load; CPU time here rises
+by up to a factor of two with the machine's load
+(doc/failures/ci-cpu-time.rst). The aim of 8 is not met
+(`function_cpu_per_us` in `signoff/pending`). A clean-clone `.ci/run` of
+b4fcc78 restricted to two cores (`taskset -c 0,1`) had finished the function
+bench at its three corners after 35 minutes and was stopped; at that rate
+the channel transients alone need about 130 minutes on two cores, over the
+100 that leave room for the next rows (`two_core_ci`). The whole
+`.ci/run` on the eight cores of this machine took 52 min 33 s of wall time
+and 362 CPU-minutes of user time (clean clone of b4fcc78, the run of the
+table above). Earlier records gave 36 to 44 minutes and 252 to 309
+CPU-minutes for 426a2c4 and its parents, but on this machine today the
+channel as landed takes 21 CPU-s a µs for the first 14 µs of the function
+bench run alone where those records give 14.8 for the whole bench, so
+figures compare only within one day.
 
 ## Use
 
