@@ -31,7 +31,7 @@ xds_p dl dl_n VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS for equal e
 * eval = ck xnor dl, low from each CKC edge until the delayed copy catches up,
 * as one static OAI22 gate on both polarities of ck and dl. A transmission-gate
 * XOR stalled the channel transients (timestep too small) as its output fell.
-xev_n1 eval ck evs AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pairs of 0.3 um drive as the old 0.3/0.6 um inverter
+xev_n1 eval ck evs AVSS sg13_lv_nmos w=0.3u l=0.13u $ series pairs, enough for the tail and four reset gates within a ns
 xev_n2 eval dl evs AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xev_n1
 xev_n3 evs ck_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xev_n1
 xev_n4 evs dl_n AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xev_n1
