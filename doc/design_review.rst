@@ -343,3 +343,17 @@ Figures come from the schematic unless they say extracted.
        the two vectors and the complements; the shared plan and notes were
        not edited here.
      - reading
+   * - T1
+     - A clean-clone ``.ci/run`` of 426a2c4 on two cores had finished 12 of
+       its 22 channel transient runs at CI's 120-minute stop and needed
+       about 175 minutes in all, so a two-core CI machine would refuse
+       every landing.
+     - serious
+     - The complementary control lines, the comparator's one-gate edge
+       detector and a 2.9 ns step limit cut the CPU of a simulated
+       microsecond by 27 % (function bench at tt, side by side with the old
+       channel), and the function bench stops after its last code. Not
+       enough: the channel transients still need about 130 minutes on two
+       cores (pending ``two_core_ci`` and ``function_cpu_per_us``).
+     - doc/failures/ci-cpu-time.rst; the clean-clone two-core run of
+       b4fcc78
