@@ -103,6 +103,9 @@ commit              iterations  points (accep-   CPU-s       CPU-s a
 b4fcc78             214904      50655 / 12718     828        20.1
 ==================  ==========  ===============  ==========  ================
 
+Run again side by side with nothing else on the machine, the two took 1074
+and 742 CPU-s: 25.6 and 18.1 CPU-s a simulated µs, 29 % less.
+
 So the converting periods gained less than the trial: 18 % fewer iterations
 a microsecond, 12 % less time an iteration, 27 % less CPU a microsecond. The
 new array's extraction, whose AVSS sheet adds wiring capacitance, is in the

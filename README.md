@@ -121,10 +121,10 @@ codes are masked, and stops after its last code:
 | agreement (+40 mV and -40 mV side by side) | 2 × 23.6 µs | 1 | 47.2 µs |
 | all | | | 810.1 µs |
 
-The function bench at tt took 20.1 CPU-s a simulated µs on commit b4fcc78,
-run beside three other simulations on this machine, against 27.6 for the
-channel as landed (commit 426a2c4) under the same load; CPU time here rises
-by up to a factor of two with the machine's load
+The function bench at tt took 18.1 CPU-s a simulated µs on commit b4fcc78
+(742 CPU-s for 41.1 µs) against 25.6 for the channel as landed (commit
+426a2c4, 1074 CPU-s for 42 µs), the two run side by side with nothing else on
+this machine; CPU time here rises by up to a factor of two with the load
 (doc/failures/ci-cpu-time.rst). The aim of 8 is not met
 (`function_cpu_per_us` in `signoff/pending`). A clean-clone `.ci/run` of
 b4fcc78 restricted to two cores (`taskset -c 0,1`) had finished the function
