@@ -351,7 +351,7 @@ Figures come from the schematic unless they say extracted.
      - serious
      - The complementary control lines, the comparator's one-gate edge
        detector and a 2.9 ns step limit cut the CPU of a simulated
-       microsecond by 27 % (function bench at tt, side by side with the old
+       microsecond by 29 % (function bench at tt, side by side with the old
        channel), and the function bench stops after its last code. Not
        enough: the channel transients still need about 130 minutes on two
        cores (pending ``two_core_ci`` and ``function_cpu_per_us``).
