@@ -51,7 +51,8 @@ bench leaves out its source resistors' noise and carries the routed wiring
 at X. The model's worst draw reads 62.1 to 62.6 dB where the earlier run read
 65.0 to 65.7: the re-routed array numbers its units differently in the
 extracted netlist, so each seed's mismatch lands on other units (the nominal
-array reads 71.2 dB at tt). Later commits changed only documents.
+array reads 71.2 dB at tt). Later commits changed only documents and one
+comment of the comparator.
 
 Worst is the worst corner's figure, and Least and Greatest span the corners,
 the crossed supply and temperature ends of the block rows, and the mismatch
