@@ -126,7 +126,10 @@ The function bench at tt took 18.1 CPU-s a simulated µs on commit b4fcc78
 (742 CPU-s for 41.1 µs) against 25.6 for the channel as landed (commit
 426a2c4, 1074 CPU-s for 42 µs), the two run side by side with nothing else on
 this machine; CPU time here rises by up to a factor of two with the load
-(doc/failures/ci-cpu-time.rst). The aim of 8 is not met
+(doc/failures/ci-cpu-time.rst). Measured that way, one CI run's channel
+transients cost 810.1 µs × 18.1 = 14700 CPU-s, against 812.8 µs × 25.6 =
+20800 CPU-s for 426a2c4 (its 765.6 µs of channel benches and 47.2 µs of
+agreement). The aim of 8 is not met
 (`function_cpu_per_us` in `signoff/pending`). A clean-clone `.ci/run` of
 b4fcc78 restricted to two cores (`taskset -c 0,1`) had finished the function
 bench at its three corners after 35 minutes and was stopped; at that rate
