@@ -21,7 +21,10 @@ if {[catch {
         function { set figures [loopcodes::function_figures $records] }
         gain     { set figures [loopcodes::gain_figures $records] }
         offset   { set figures [loopcodes::offset_figures $records] }
-        recovery { set figures [loopcodes::recovery_figures $records] }
+        recovery {
+            set steps [loopcodes::step_times [file join $folder steps.dat]]
+            set figures [loopcodes::recovery_figures $records $steps]
+        }
         common_mode { set figures [loopcodes::common_mode_figures $records [file join $folder drift.dat]] }
         default  { error "unknown bench $bench" }
     }

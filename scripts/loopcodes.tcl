@@ -9,6 +9,8 @@ source [file join [file dirname [info script]] table.tcl]
 namespace eval loopcodes {
     variable lsb_volts [expr {2.0 * 0.1 / 60.0}]
     variable masked_after_step 3
+    variable half_cycle 62.5e-9
+    variable record_grid 62.5e-9
 }
 
 proc loopcodes::read_table {path} {
@@ -247,42 +249,138 @@ proc loopcodes::offset_figures {records} {
     return [dict create offset_mv [expr {abs($offset) * 1000.0}]]
 }
 
-# step of the input: the worst code from the third loop sample after the
-# step, against the mean of the last 8 codes. The code of a record is the
-# conversion of the sample one period earlier, so the first record with the
-# new input still holds the code of the last sample before the step.
-proc loopcodes::recovery_figures {records} {
-    set step_index -1
-    set index 0
-    set first [dict get [lindex $records 0] vdiff]
-    foreach record $records {
-        if {[dict get $record valid] && $step_index < 0 && [dict get $record vdiff] != $first} {
-            set step_index $index
+# Step and sample instants that the recovery deck wrote, one row a step: the
+# step at half its height and the last SMP fall before it.
+proc loopcodes::step_times {path} {
+    set columns [table::read $path]
+    foreach needed {step sample} {
+        if {![dict exists $columns $needed]} {
+            error "step file $path lacks the column $needed"
         }
+    }
+    set steps {}
+    foreach step [dict get $columns step] sample [dict get $columns sample] {
+        if {$sample >= $step} {
+            error "step file $path: the sample instant $sample s is not before the step at $step s"
+        }
+        lappend steps [list $step $sample]
+    }
+    return $steps
+}
+
+# figure name of a phase, to the nearest half cycle: 9.5 gives h9_5
+proc loopcodes::phase_name {phase} {
+    set halves [expr {round(2.0 * $phase)}]
+    if {$halves % 2} {
+        return "h[expr {$halves / 2}]_5"
+    }
+    return "h[expr {$halves / 2}]"
+}
+
+# Every 0 to +45 mV step: the worst code from the third loop sample after the
+# step to the end of its hold, against the mean of the settled codes (from
+# the fifth loop sample on) of all holds. The code of a record is the
+# conversion of the sample one period earlier, so the first record with the
+# new input still holds the code of the last sample before the step, and the
+# record after the last one at the step level holds the code of the last
+# sample of the hold. The final takes at least 16 codes because with 8 one
+# corner landed exactly on the limit.
+proc loopcodes::recovery_figures {records steps} {
+    variable half_cycle
+    variable record_grid
+
+    # holds at the step level
+    set low [format %.4f [dict get [lindex $records 0] vdiff]]
+    set high {}
+    set holds {}
+    set previous $low
+    set index 0
+    foreach record $records {
+        set level [format %.4f [dict get $record vdiff]]
+        if {$level ne $low && $high eq {}} {
+            set high $level
+        }
+        if {$level ne $low && $level ne $high} {
+            error "recovery: input at $level V, after steps from $low V to $high V"
+        }
+        if {$level eq $high && $previous eq $low} {
+            lappend holds [list $index $index]
+        } elseif {$level eq $high} {
+            lset holds end 1 $index
+        }
+        set previous $level
         incr index
     }
-    if {$step_index < 0} {
-        error "recovery: no input step among the valid codes"
+    if {[llength $holds] < 3} {
+        error "recovery: [llength $holds] steps, 3 needed"
     }
-    set after {}
-    foreach record [lrange $records [expr {$step_index + 1}] end] {
-        if {![dict get $record valid]} {
-            error "recovery: a masked code after the step"
+    if {$high <= $low} {
+        error "recovery: the input steps down, from $low V to $high V"
+    }
+    if {[llength $steps] != [llength $holds]} {
+        error "recovery: [llength $holds] steps in the codes, [llength $steps] in the step file"
+    }
+
+    # codes of each hold
+    set judged {}
+    set settled {}
+    foreach hold $holds times $steps {
+        lassign $hold first last
+        lassign $times step sample
+        set before [dict get [lindex $records [expr {$first - 1}]] time]
+        set after [dict get [lindex $records $first] time]
+        if {$step <= $before || $step >= $after} {
+            error "recovery: the step at $step s is not between the records at $before s and $after s"
         }
-        lappend after [dict get $record code]
+        # A step between a sample instant and the grid point of its record
+        # would make that record the first with the new input, and its code
+        # would be counted one sample late.
+        if {$sample >= $before || $before - $sample > $record_grid} {
+            error "recovery: the sample instant $sample s before the step at $step s is not that of the record at $before s"
+        }
+        set phase [expr {($step - $sample) / $half_cycle}]
+        if {$phase >= 16.0} {
+            error "recovery: the step at $step s comes $phase half cycles after its sample instant"
+        }
+
+        set codes {}
+        foreach record [lrange $records [expr {$first + 1}] [expr {$last + 1}]] {
+            if {![dict get $record valid]} {
+                error "recovery: a masked code in the hold after the step at $step s"
+            }
+            lappend codes [dict get $record code]
+        }
+        if {[llength $codes] < 3} {
+            error "recovery: the hold after the step at $step s has [llength $codes] loop samples, 3 needed"
+        }
+        lappend judged [list [phase_name $phase] [lrange $codes 2 end]]
+        lappend settled {*}[lrange $codes 4 end]
     }
-    if {[llength $after] < 12} {
-        error "recovery: [llength $after] codes after the step, 12 needed"
+    if {[llength $settled] < 16} {
+        error "recovery: [llength $settled] settled codes over all holds, 16 needed for the final"
     }
-    set final [mean [lrange $after end-7 end]]
-    set worst 0.0
-    foreach code [lrange $after 2 end] {
-        set error [expr {abs($code - $final)}]
-        if {$error > $worst} {
-            set worst $error
+
+    # worst error of each step and of all
+    set final [mean $settled]
+    set figures [dict create final_code $final error_lsb 0.0]
+    foreach step $judged {
+        lassign $step name codes
+        if {[dict exists $figures error_lsb_$name]} {
+            error "recovery: two steps at phase $name"
+        }
+        set worst 0.0
+        foreach code $codes {
+            set error [expr {abs($code - $final)}]
+            if {$error > $worst} {
+                set worst $error
+            }
+        }
+        dict set figures error_lsb_$name $worst
+        if {$worst > [dict get $figures error_lsb]} {
+            dict set figures error_lsb $worst
         }
     }
-    return [dict create final_code $final error_lsb $worst]
+    return $figures
 }
 
 # +20 mV at two input common modes: the worst mean code, and the worst

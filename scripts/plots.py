@@ -99,17 +99,38 @@ def spectrum(binary, params, folder, output):
 
 def recovery(codes_path, vdd, output):
     times, code, valid, vdiff = spice_records(codes_path, vdd)
-    step = np.nonzero(vdiff > 0.02)[0]
-    if len(step) == 0:
-        sys.exit("plots: %s holds no step" % codes_path)
-    # a record's code belongs to the sample one period earlier, so the first
-    # record after the step carries the first sample after it
-    first = step[0]
-    index = np.arange(len(code)) - first
-    final = code[-8:].mean()
+    steps_path = os.path.join(os.path.dirname(codes_path), "steps.dat")
+    if not os.path.exists(steps_path):
+        sys.exit("plots: no file %s" % steps_path)
+    steps = np.loadtxt(steps_path, skiprows=1, ndmin=2)
+    high = vdiff > 0.02
+    firsts = np.nonzero(high[1:] & ~high[:-1])[0] + 1
+    if len(firsts) != len(steps):
+        sys.exit("plots: %d steps in %s, %d in %s" % (len(firsts), codes_path, len(steps), steps_path))
+
+    # a record's code belongs to the sample one period earlier, so loop sample
+    # 1 is the record after the first one with the new input, and the hold's
+    # last sample comes with the record after its last one at the step level
+    holds = []
+    settled = []
+    for first, (step, sample) in zip(firsts, steps):
+        last = first
+        while last + 1 < len(high) and high[last + 1]:
+            last += 1
+        hold = slice(first + 1, min(last + 2, len(code)))
+        if not valid[hold].all():
+            sys.exit("plots: a masked code in the hold after the step at %g s" % step)
+        holds.append(((step - sample) / 62.5e-9, code[hold]))
+        settled.extend(code[hold][4:])
+    if len(settled) < 16:
+        sys.exit("plots: %d settled codes, 16 needed" % len(settled))
+    final = np.mean(settled)
+
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    axes.step(index[valid], code[valid], where="post", label="code")
-    axes.axhspan(final - 1, final + 1, color="0.85", label="final (mean of the last 8) +- 1 LSB")
+    axes.axhspan(final - 1, final + 1, color="0.85", label="final (%.3f) +- 1 LSB" % final)
+    for phase, codes in holds:
+        samples = np.arange(1, len(codes) + 1)
+        axes.step(samples, codes, where="post", marker=".", label="step at h = %.1f" % (round(2 * phase) / 2))
     axes.axvline(3, color="0.5", linestyle="--", linewidth=0.8)
     axes.set_xlabel("loop sample after the step")
     axes.set_ylabel("code")

@@ -5,8 +5,9 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. scripts loopcodes.tcl]
 set cases [file join [file dirname [info script]] cases]
 
-# a sample table: per period three rows with SMP high, then the sample row
-proc write_table {path periods {vdd 1.2}} {
+# a sample table: per period three rows (or rows - 1) with SMP high, then the
+# sample row
+proc write_table {path periods {vdd 1.2} {rows 4}} {
     set channel [open $path w]
     puts $channel "time v(code4) v(code3) v(code2) v(code1) v(code0) v(code_valid) smp vdiff vsum test"
     set time 0.0
@@ -19,7 +20,7 @@ proc write_table {path periods {vdd 1.2}} {
         for {set bit 4} {$bit >= 0} {incr bit -1} {
             lappend bits [expr {(($code >> $bit) & 1) * $vdd}]
         }
-        foreach smp [list $vdd $vdd $vdd 0.0] {
+        foreach smp [concat [lrepeat [expr {$rows - 1}] $vdd] 0.0] {
             puts $channel [join [list $time {*}$bits [expr {$valid * $vdd}] $smp $vdiff $vsum [expr {$test * $vdd}]]]
             set time [expr {$time + 62.5e-9}]
         }
@@ -27,9 +28,9 @@ proc write_table {path periods {vdd 1.2}} {
     close $channel
 }
 
-proc records_of {periods} {
+proc records_of {periods {rows 4}} {
     set path [makeFile {} table.dat]
-    write_table $path $periods
+    write_table $path $periods 1.2 $rows
     return [loopcodes::periods [loopcodes::read_table $path] 1.2]
 }
 
@@ -163,26 +164,142 @@ test offset-1 {a mean of 15.75 is 0.833 mV, and 15.25 too} -body {
     list [format %.3f [dict get $high offset_mv]] [format %.3f [dict get $low offset_mv]]
 } -result {0.833 0.833}
 
-# The first record with the new input holds the code of the sample before
-# the step (16 here); the loop samples after the step follow it.
-test recovery-1 {settled from the third sample after the step} -body {
-    set periods [concat [run_of 3 {15} 0 0.0] [run_of 5 {15 16} 1 0.0] \
-        {{16 1 0.045 0} {25 1 0.045 0} {31 1 0.045 0}} [run_of 14 {29} 1 0.045]]
-    set figures [loopcodes::recovery_figures [records_of $periods]]
+# Recovery runs as the deck makes them: 16 rows a 1 us period, so a record
+# lies 26.5 ns after its sample instant. A hold starts with the record that
+# still holds the code from before the step (16). The code of its last sample
+# comes with the input back at 0, and three more records at 0 follow, unless
+# the hold ends the run.
+proc hold_periods {codes {last 0}} {
+    set periods [list {16 1 0.045 0}]
+    foreach code [lrange $codes 0 end-1] {
+        lappend periods [list $code 1 0.045 0]
+    }
+    if {$last} {
+        lappend periods [list [lindex $codes end] 1 0.045 0]
+        return $periods
+    }
+    lappend periods [list [lindex $codes end] 1 0.0 0] {16 1 0.0 0} {15 1 0.0 0} {16 1 0.0 0}
+    return $periods
+}
+
+proc recovery_periods {first second third} {
+    concat [run_of 3 {15} 0 0.0] [run_of 3 {15 16} 1 0.0] \
+        [hold_periods $first] [hold_periods $second] [hold_periods $third 1]
+}
+
+# step and sample instants of each rise of the input, the step the given
+# number of half cycles after the sample instant of the record before it
+proc steps_at {records phases} {
+    set steps {}
+    set previous {}
+    foreach record $records {
+        if {$previous ne {} && [dict get $previous vdiff] == 0.0 && [dict get $record vdiff] > 0.0} {
+            set sample [expr {[dict get $previous time] - 26.5e-9}]
+            set phase [lindex $phases [llength $steps]]
+            lappend steps [list [expr {$sample + $phase * 62.5e-9}] $sample]
+        }
+        set previous $record
+    }
+    return $steps
+}
+
+proc recovery_of {periods {phases {1.0 9.5 15.5}}} {
+    set records [records_of $periods 16]
+    return [loopcodes::recovery_figures $records [steps_at $records $phases]]
+}
+
+proc settled_hold {head count code} {
+    concat $head [lrepeat [expr {$count - [llength $head]}] $code]
+}
+
+test recovery-1 {each step is judged from its third loop sample and named by its phase} -body {
+    recovery_of [recovery_periods {22 27 30 29 29 29} {20 26 29 29 29 29} [settled_hold {18 24 27 28} 16 29]]
+} -result {final_code 29.0 error_lsb 2.0 error_lsb_h1 1.0 error_lsb_h9_5 0.0 error_lsb_h15_5 2.0}
+
+test recovery-2 {the second loop sample is not judged, the third is} -body {
+    set figures [recovery_of [recovery_periods {25 31 29 29 29 29} {25 28 30 29 29 29} [settled_hold {18 31} 16 29]]]
+    lmap name {error_lsb error_lsb_h1 error_lsb_h9_5 error_lsb_h15_5} {dict get $figures $name}
+} -result {1.0 0.0 1.0 0.0}
+
+# settled codes 28, 28, 28, 28 and twelve 29: a final of 28.75, so 30 is 1.25 off
+test recovery-3 {a third sample 1.25 LSB off is the worst, whichever step holds it} -body {
+    set second [recovery_of [recovery_periods {20 26 29 28 28 28} {20 26 30 28 28 28} [settled_hold {18 27} 16 29]]]
+    set first [recovery_of [recovery_periods {20 26 30 28 28 28} {20 26 29 28 28 28} [settled_hold {18 27} 16 29]] \
+        {15.5 9.5 1.0}]
+    list [lmap name {final_code error_lsb error_lsb_h1 error_lsb_h9_5 error_lsb_h15_5} {dict get $second $name}] \
+        [lmap name {final_code error_lsb error_lsb_h15_5 error_lsb_h9_5 error_lsb_h1} {dict get $first $name}]
+} -result {{28.75 1.25 0.75 1.25 0.25} {28.75 1.25 1.25 0.75 0.25}}
+
+test recovery-4 {the final pools all holds from the fifth loop sample, where the last 8 codes read 29} -body {
+    set figures [recovery_of [recovery_periods {20 26 29 31 28 28} {20 26 29 31 28 28} [settled_hold {18 27 29 31} 16 29]]]
     list [dict get $figures final_code] [dict get $figures error_lsb]
-} -result {29.0 0.0}
+} -result {28.75 2.25}
 
-test recovery-2 {a slow third sample counts} -body {
-    set periods [concat [run_of 5 {15 16} 1 0.0] \
-        {{16 1 0.045 0} {20 1 0.045 0} {24 1 0.045 0} {27 1 0.045 0}} [run_of 13 {29} 1 0.045]]
-    dict get [loopcodes::recovery_figures [records_of $periods]] error_lsb
-} -result 2.0
+test recovery-5 {fewer than 16 settled codes fail} -body {
+    recovery_of [recovery_periods {20 26 29 29 29 29} {20 26 29 29 29 29} [settled_hold {18 27} 15 29]]
+} -returnCodes error -match glob -result {*15 settled codes*16 needed*}
 
-test recovery-3 {the second sample after the step is not judged, the third is} -body {
-    set periods [concat [run_of 5 {15 16} 1 0.0] \
-        {{16 1 0.045 0} {28 1 0.045 0} {31 1 0.045 0} {30 1 0.045 0}} [run_of 13 {29} 1 0.045]]
-    dict get [loopcodes::recovery_figures [records_of $periods]] error_lsb
-} -result 1.0
+# the first hold's records are 6 to 12, the last of them at 0 with the code of
+# its sixth loop sample
+test recovery-6 {a masked code in a hold fails, up to the code of its last sample} -body {
+    set periods [recovery_periods {20 26 29 29 29 29} {20 26 29 29 29 29} [settled_hold {18 27} 16 29]]
+    lset periods 12 1 0
+    recovery_of $periods
+} -returnCodes error -match glob -result {recovery: a masked code in the hold after the step at *}
+
+test recovery-7 {a masked code at 0 between the holds is not judged} -body {
+    set periods [recovery_periods {20 26 29 29 29 29} {20 26 29 29 29 29} [settled_hold {18 27} 16 29]]
+    lset periods 13 1 0
+    dict get [recovery_of $periods] error_lsb
+} -result 0.0
+
+test recovery-8 {two steps fail} -body {
+    set periods [concat [run_of 3 {15} 0 0.0] [run_of 3 {15 16} 1 0.0] \
+        [hold_periods {20 26 29 29 29 29}] [hold_periods [settled_hold {18 27} 20 29] 1]]
+    recovery_of $periods
+} -returnCodes error -match glob -result {recovery: 2 steps, 3 needed}
+
+test recovery-9 {a hold too short to judge its third sample fails} -body {
+    recovery_of [recovery_periods {20 26 29 29 29 29} {20 26} [settled_hold {18 27} 20 29]]
+} -returnCodes error -match glob -result {*2 loop samples, 3 needed}
+
+test recovery-10 {a step file with another number of steps fails} -body {
+    set records [records_of [recovery_periods {20 26 29 29 29 29} {20 26 29 29 29 29} [settled_hold {18 27} 16 29]] 16]
+    loopcodes::recovery_figures $records [lrange [steps_at $records {1.0 9.5 15.5}] 0 1]
+} -returnCodes error -match glob -result {recovery: 3 steps in the codes, 2 in the step file}
+
+# the step 20 ns after the record's grid point, and a sample instant 10 ns after it
+test recovery-11 {a step between a sample instant and its record fails} -body {
+    set records [records_of [recovery_periods {20 26 29 29 29 29} {20 26 29 29 29 29} [settled_hold {18 27} 16 29]] 16]
+    set steps [steps_at $records {1.0 9.5 15.5}]
+    set before [dict get [lindex $records 5] time]
+    lset steps 0 [list [expr {$before + 20e-9}] [expr {$before + 10e-9}]]
+    loopcodes::recovery_figures $records $steps
+} -returnCodes error -match glob -result {*is not that of the record at *}
+
+test recovery-12 {a step time outside its records fails} -body {
+    recovery_of [recovery_periods {20 26 29 29 29 29} {20 26 29 29 29 29} [settled_hold {18 27} 16 29]] {1.0 9.5 16.5}
+} -returnCodes error -match glob -result {*is not between the records*}
+
+test recovery-13 {phases go to the nearest half cycle} -body {
+    lmap phase {1.032 9.508 15.508 0.2 4.76} {loopcodes::phase_name $phase}
+} -result {h1 h9_5 h15_5 h0 h5}
+
+test step-times-1 {the step file gives a step and sample pair a row} -body {
+    loopcodes::step_times [makeFile "step sample\n7.6005e-06 7.53558e-06\n1.81303e-05 1.75356e-05" steps.dat]
+} -result {{7.6005e-06 7.53558e-06} {1.81303e-05 1.75356e-05}}
+
+test step-times-2 {a garbled step file fails} -body {
+    loopcodes::step_times [makeFile "step sample\n7.6005e-06 7.53558e-06\n1.81303e-05 nan" steps.dat]
+} -returnCodes error -match glob -result {*'nan' is no number}
+
+test step-times-3 {a step file without the sample column fails} -body {
+    loopcodes::step_times [makeFile "step\n7.6005e-06\n1.81303e-05" steps.dat]
+} -returnCodes error -match glob -result {*lacks the column sample}
+
+test step-times-4 {a sample instant after its step fails} -body {
+    loopcodes::step_times [makeFile "step sample\n7.6005e-06 7.63558e-06\n1.81303e-05 1.75356e-05" steps.dat]
+} -returnCodes error -match glob -result {*is not before the step*}
 
 proc write_drift {values} {
     set path [makeFile {} drift.dat]
@@ -246,5 +363,31 @@ test cli-2 {the bench script prints the figures} -body {
     set ::env(SIGNOFF_VDD) 1.2
     exec tclsh [file join [file dirname [info script]] .. benches codes.tcl] function $folder
 } -match glob -result {*code_error_lsb = 0*startup_error_lsb = 0.5*}
+
+proc write_steps {path steps} {
+    set channel [open $path w]
+    puts $channel "step sample"
+    foreach pair $steps {
+        puts $channel [format "%.6e %.6e" {*}$pair]
+    }
+    close $channel
+}
+
+test cli-3 {the recovery bench prints the worst step and each step's own} -body {
+    set folder [makeDirectory recovery]
+    set periods [recovery_periods {22 27 30 29 29 29} {20 26 29 29 29 29} [settled_hold {18 24 27 28} 16 29]]
+    write_table [file join $folder codes.dat] $periods 1.2 16
+    write_steps [file join $folder steps.dat] [steps_at [records_of $periods 16] {1.0 9.5 15.5}]
+    set ::env(SIGNOFF_VDD) 1.2
+    exec tclsh [file join [file dirname [info script]] .. benches codes.tcl] recovery $folder
+} -result "final_code = 29\nerror_lsb = 2\nerror_lsb_h1 = 1\nerror_lsb_h9_5 = 0\nerror_lsb_h15_5 = 2"
+
+test cli-4 {the recovery bench fails without its step file} -body {
+    set folder [makeDirectory recovery_no_steps]
+    write_table [file join $folder codes.dat] \
+        [recovery_periods {22 27 30 29 29 29} {20 26 29 29 29 29} [settled_hold {18 24 27 28} 16 29]] 1.2 16
+    set ::env(SIGNOFF_VDD) 1.2
+    exec tclsh [file join [file dirname [info script]] .. benches codes.tcl] recovery $folder
+} -returnCodes error -match glob -result {*no sample file*steps.dat*}
 
 cleanupTests
