@@ -333,10 +333,11 @@ proc loopcodes::recovery_figures {records steps} {
             error "recovery: the step at $step s is not between the records at $before s and $after s"
         }
         # A step between a sample instant and the grid point of its record
-        # would make that record the first with the new input, and its code
-        # would be counted one sample late.
+        # would make that record the first with the new input, so the codes
+        # would be judged from the second loop sample.
         if {$sample >= $before || $before - $sample > $record_grid} {
-            error "recovery: the sample instant $sample s before the step at $step s is not that of the record at $before s"
+            error "recovery: the sample instant $sample s before the step at $step s\
+                is not that of the record at $before s"
         }
         set phase [expr {($step - $sample) / $half_cycle}]
         if {$phase >= 16.0} {

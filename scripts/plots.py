@@ -117,7 +117,7 @@ def recovery(codes_path, vdd, output):
         last = first
         while last + 1 < len(high) and high[last + 1]:
             last += 1
-        hold = slice(first + 1, min(last + 2, len(code)))
+        hold = slice(first + 1, last + 2)
         if not valid[hold].all():
             sys.exit("plots: a masked code in the hold after the step at %g s" % step)
         holds.append(((step - sample) / 62.5e-9, code[hold]))
@@ -145,7 +145,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", required=True, help="model testbench binary")
     parser.add_argument("--params", required=True, help="model parameter file")
-    parser.add_argument("--recovery", required=True, help="codes.dat of the recovery bench")
+    parser.add_argument("--recovery", required=True,
+                        help="codes.dat of the recovery bench, with its steps.dat beside it")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
