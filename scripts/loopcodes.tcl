@@ -324,9 +324,18 @@ proc loopcodes::recovery_figures {records steps} {
     # codes of each hold
     set judged {}
     set settled {}
+    set start 0
     foreach hold $holds times $steps {
         lassign $hold first last
         lassign $times step sample
+        set resting 0
+        foreach record [lrange $records $start [expr {$first - 1}]] {
+            incr resting [dict get $record valid]
+        }
+        if {$resting < 3} {
+            error "recovery: $resting valid codes at $low V before the step at $step s, 3 needed"
+        }
+        set start [expr {$last + 2}]
         set before [dict get [lindex $records [expr {$first - 1}]] time]
         set after [dict get [lindex $records $first] time]
         if {$step <= $before || $step >= $after} {

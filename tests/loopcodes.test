@@ -247,10 +247,9 @@ test recovery-6 {a masked code in a hold fails, up to the code of its last sampl
     recovery_of $periods
 } -returnCodes error -match glob -result {recovery: a masked code in the hold after the step at *}
 
-test recovery-7 {a masked code at 0 between the holds is not judged} -body {
+test recovery-7 {a masked code at 0 between the holds is not judged when three valid ones follow} -body {
     set periods [recovery_periods {20 26 29 29 29 29} {20 26 29 29 29 29} [settled_hold {18 27} 16 29]]
-    lset periods 13 1 0
-    dict get [recovery_of $periods] error_lsb
+    dict get [recovery_of [linsert $periods 13 {31 0 0.0 0}]] error_lsb
 } -result 0.0
 
 test recovery-8 {two steps fail} -body {
@@ -258,6 +257,16 @@ test recovery-8 {two steps fail} -body {
         [hold_periods {20 26 29 29 29 29}] [hold_periods [settled_hold {18 27} 20 29] 1]]
     recovery_of $periods
 } -returnCodes error -match glob -result {recovery: 2 steps, 3 needed}
+
+test recovery-14 {a step after fewer than 3 valid codes at 0 fails, the first or a later one} -body {
+    set late [concat [run_of 3 {15} 0 0.0] [run_of 3 {15 16} 1 0.0] \
+        [lrange [hold_periods {20 26 29 29 29 29}] 0 end-1] [hold_periods {20 26 29 29 29 29}] \
+        [hold_periods [settled_hold {18 27} 16 29] 1]]
+    set early [concat [run_of 4 {15} 0 0.0] [run_of 2 {15 16} 1 0.0] \
+        [hold_periods {20 26 29 29 29 29}] [hold_periods {20 26 29 29 29 29}] \
+        [hold_periods [settled_hold {18 27} 16 29] 1]]
+    list [catch {recovery_of $early} message] $message [catch {recovery_of $late} message] $message
+} -match glob -result {1 {recovery: 2 valid codes at 0.0000 V before the step at * s, 3 needed} 1 {recovery: 2 valid codes at 0.0000 V before the step at 1.5* s, 3 needed}}
 
 test recovery-9 {a hold too short to judge its third sample fails} -body {
     recovery_of [recovery_periods {20 26 29 29 29 29} {20 26} [settled_hold {18 27} 20 29]]
