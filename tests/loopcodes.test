@@ -258,7 +258,7 @@ test recovery-8 {two steps fail} -body {
     recovery_of $periods
 } -returnCodes error -match glob -result {recovery: 2 steps, 3 needed}
 
-test recovery-14 {a step after fewer than 3 valid codes at 0 fails, the first or a later one} -body {
+test recovery-9 {a step after fewer than 3 valid codes at 0 fails, the first or a later one} -body {
     set late [concat [run_of 3 {15} 0 0.0] [run_of 3 {15 16} 1 0.0] \
         [lrange [hold_periods {20 26 29 29 29 29}] 0 end-1] [hold_periods {20 26 29 29 29 29}] \
         [hold_periods [settled_hold {18 27} 16 29] 1]]
@@ -268,17 +268,17 @@ test recovery-14 {a step after fewer than 3 valid codes at 0 fails, the first or
     list [catch {recovery_of $early} message] $message [catch {recovery_of $late} message] $message
 } -match glob -result {1 {recovery: 2 valid codes at 0.0000 V before the step at * s, 3 needed} 1 {recovery: 2 valid codes at 0.0000 V before the step at 1.5* s, 3 needed}}
 
-test recovery-9 {a hold too short to judge its third sample fails} -body {
+test recovery-10 {a hold too short to judge its third sample fails} -body {
     recovery_of [recovery_periods {20 26 29 29 29 29} {20 26} [settled_hold {18 27} 20 29]]
 } -returnCodes error -match glob -result {*2 loop samples, 3 needed}
 
-test recovery-10 {a step file with another number of steps fails} -body {
+test recovery-11 {a step file with another number of steps fails} -body {
     set records [records_of [recovery_periods {20 26 29 29 29 29} {20 26 29 29 29 29} [settled_hold {18 27} 16 29]] 16]
     loopcodes::recovery_figures $records [lrange [steps_at $records {1.0 9.5 15.5}] 0 1]
 } -returnCodes error -match glob -result {recovery: 3 steps in the codes, 2 in the step file}
 
 # the step 20 ns after the record's grid point, and a sample instant 10 ns after it
-test recovery-11 {a step between a sample instant and its record fails} -body {
+test recovery-12 {a step between a sample instant and its record fails} -body {
     set records [records_of [recovery_periods {20 26 29 29 29 29} {20 26 29 29 29 29} [settled_hold {18 27} 16 29]] 16]
     set steps [steps_at $records {1.0 9.5 15.5}]
     set before [dict get [lindex $records 5] time]
@@ -286,11 +286,15 @@ test recovery-11 {a step between a sample instant and its record fails} -body {
     loopcodes::recovery_figures $records $steps
 } -returnCodes error -match glob -result {*is not that of the record at *}
 
-test recovery-12 {a step time outside its records fails} -body {
+test recovery-13 {a step time outside its records fails} -body {
     recovery_of [recovery_periods {20 26 29 29 29 29} {20 26 29 29 29 29} [settled_hold {18 27} 16 29]] {1.0 9.5 16.5}
 } -returnCodes error -match glob -result {*is not between the records*}
 
-test recovery-13 {phases go to the nearest half cycle} -body {
+test recovery-14 {two steps at the same phase fail} -body {
+    recovery_of [recovery_periods {20 26 29 29 29 29} {20 26 29 29 29 29} [settled_hold {18 27} 16 29]] {1.0 9.5 1.1}
+} -returnCodes error -result {recovery: two steps at phase h1}
+
+test recovery-15 {phases go to the nearest half cycle} -body {
     lmap phase {1.032 9.508 15.508 0.2 4.76} {loopcodes::phase_name $phase}
 } -result {h1 h9_5 h15_5 h0 h5}
 
