@@ -32,7 +32,8 @@ xmsrc2 VDMP VTREP VDDA VDDA sg13_lv_pmos w=0.5u l=1u $ 50 nA, the dump carries o
 * about 45 mV above the AZ level of X, where the Gm NMOS has VDS = VGS. The
 * extra VDS in the windows keeps the NMOS out of triode at 85 C and raises the
 * output resistance at LOP.
-xmcn VCN VCN ncn AVSS sg13_lv_nmos w=18.7u l=14u $ cascode replica, about its density
+xmcn mcn VCN ncn AVSS sg13_lv_nmos w=2.5u l=1.5u $ cascode replica, a third of each device
+xmcnt VCN VCN mcn AVSS sg13_lv_nmos w=20u l=1u $ as xmcn, upper device
 xmcnd ncn ncn AVSS AVSS sg13_lv_nmos w=6.4u l=4u $ Gm NMOS replica at about half its density
 
 * dump level

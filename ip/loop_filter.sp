@@ -9,10 +9,17 @@ xir2n rst_buf rstb AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ as xir1n
 xir2p rst_buf rstb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ as xir1p
 
 * cascodes
+* Each NMOS cascode is a stacked pair on one gate: the short, narrow lower
+* device sits near triode and the wide upper one shields it from LOP, which
+* gives the output resistance of a long device. A single long cascode stores
+* so much channel charge that part of window B's charge still reaches LOP
+* after the sample, and the loop overshoots by one code after a large step.
 xmcpp LOP VCP SPP SPP sg13_lv_pmos w=30u l=1u ng=3 $ as the Gm PMOS, so VCP tracks its VSG
-xmcnp LOP VCN SNP AVSS sg13_lv_nmos w=52u l=14u $ long L for the 100 MOhm output resistance
+xmcnp mnp VCN SNP AVSS sg13_lv_nmos w=7.5u l=1.5u $ lower device, W/L 5, 2.3 um2 of channel a side with its pair
+xmcnpt LOP VCN mnp AVSS sg13_lv_nmos w=60u l=1u $ upper device, W/L 60, keeps the lower one near triode
 xmcpn LON VCP SPN SPN sg13_lv_pmos w=30u l=1u ng=3 $ as xmcpp
-xmcnn LON VCN SNN AVSS sg13_lv_nmos w=52u l=14u $ as xmcnp
+xmcnn mnn VCN SNN AVSS sg13_lv_nmos w=7.5u l=1.5u $ as xmcnp
+xmcnnt LON VCN mnn AVSS sg13_lv_nmos w=60u l=1u $ as xmcnpt
 
 * integration capacitors
 * About 4.2 pF, 5 pF at LOP with the SAR and CMFB loads, which sets k near 1

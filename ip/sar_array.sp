@@ -3,10 +3,24 @@
 + SBP3_N SBP2_N SBP1_N SBP0_N SBN3_N SBN2_N SBN1_N SBN0_N VREF VDDA AVSS
 
 * sample switch drive
-xsmp_n1 smp_b SMP AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, light load on SMP
-xsmp_p1 smp_b SMP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS, drives two PMOS gates
-xsmp_n2 smp_t SMP_N AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ drives two NMOS gates in about 0.2 ns
-xsmp_p2 smp_t SMP_N VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
+* The top plates keep tracking LOP/LON for about 17 ns (tt) after SMP falls, so
+* that the charge which the integrator's cascodes still pass after the Gm parks
+* on the same edge is in the sample. Two weak inverters on cmim units, as in the
+* comparator's delay line, then a square-up inverter and one more for the other
+* polarity, so the two halves of each switch turn within one gate delay. SMP_N
+* is not used here.
+xsd1_n smp_d1 SMP AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ long, sets the falling delay with xsdc1
+xsd1_p smp_d1 SMP VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ shorter than the NMOS for equal rise and fall
+xsdc1 smp_d1 AVSS cap_cmim w=8u l=8u $ about 95 fF, about 9 ns a stage at tt
+xsd2_n smp_d2 smp_d1 AVSS AVSS sg13_lv_nmos w=0.15u l=2u $ as xsd1_n
+xsd2_p smp_d2 smp_d1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.53u $ as xsd1_p
+xsdc2 smp_d2 AVSS cap_cmim w=8u l=8u $ as xsdc1
+xsmp_n1 smp_b smp_d2 AVSS AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, squares the delayed edge
+xsmp_p1 smp_b smp_d2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS, drives two PMOS gates and xsmp_n2
+xsmp_n2 smp_t smp_b AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ drives two NMOS gates in about 0.2 ns
+xsmp_p2 smp_t smp_b VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for equal edges
+xwsd1 smp_d1 AVSS cparasitic c=1.7f $ 10 um, to the cmim and the next stage
+xwsd2 smp_d2 AVSS cparasitic c=1.7f $ 10 um, to the cmim and the square-up inverter
 
 * sample switches
 * The top plates sit between 0.35 and 0.65 V, where neither device alone conducts well at ss_cold,
