@@ -78,8 +78,9 @@ foreach lvl -0.1 0 0.1
   let m3 = v(xgm.tail) - v(xgm.dpn) - u4
   let m4 = v(spp) - v(lop) - u4
   let m5 = v(spn) - v(lon) - u4
-  let m6 = v(lop) - v(snp) - u4
-  let m7 = v(lon) - v(snn) - u4
+  * the NMOS cascode pair counts by its upper device, the lower one runs near triode
+  let m6 = v(lop) - v(xlf.mnp) - u4
+  let m7 = v(lon) - v(xlf.mnn) - u4
   let m8 = v(xgm.dnp) - u4
   let m9 = v(xgm.dnn) - u4
   echo "margin $&m1" >> headroom.dat
@@ -99,6 +100,18 @@ alter vlop dc = $&lv
 alter vlon dc = $&lv
 tf i(vlop) vlop
 echo "conductance $&transfer_function" >> headroom.dat
+
+* the same at the ends of the swing, printed only
+foreach lvl -0.1 0.1
+  let lv = $vcmv + $lvl
+  alter vlop dc = $&lv
+  alter vlon dc = $&lv
+  tf i(vlop) vlop
+  let rswing = 1e-6/abs(transfer_function)
+  echo "rout_swing_mohm = $&rswing"
+end
+alter vlop dc = $vcmv
+alter vlon dc = $vcmv
 
 * transconductance of one side at 1 MHz, X_P driven alone
 alter vxp ac = 1

@@ -28,13 +28,13 @@ xmsrc1 VCN VTREP VDDA VDDA sg13_lv_pmos w=3u l=1u $ 300 nA, so VCN charges the c
 xmsrc2 VDMP VTREP VDDA VDDA sg13_lv_pmos w=0.5u l=1u $ 50 nA, the dump carries only the AZ residue
 
 * NMOS cascode gate
-* A stack of a Gm NMOS replica and a cascode replica puts the cascode source
-* about 45 mV above the AZ level of X, where the Gm NMOS has VDS = VGS. The
-* extra VDS in the windows keeps the NMOS out of triode at 85 C and raises the
-* output resistance at LOP.
-xmcn mcn VCN ncn AVSS sg13_lv_nmos w=2.5u l=1.5u $ cascode replica, a third of each device
-xmcnt VCN VCN mcn AVSS sg13_lv_nmos w=20u l=1u $ as xmcn, upper device
-xmcnd ncn ncn AVSS AVSS sg13_lv_nmos w=6.4u l=4u $ Gm NMOS replica at about half its density
+* A replica of the cascode pair at a third of its width stands on a long
+* device whose gate is VCN too. That device sets the replica's source, and so
+* SNP/SNN, a few UT above AVSS at every corner: the Gm NMOS gets 26 to 70 mV
+* over its 4 UT in the windows, and the rest of LOP's room goes to the pair.
+xmcn mcn VCN ncn AVSS sg13_lv_nmos w=2.5u l=1.5u $ replica of the lower device
+xmcnt VCN VCN mcn AVSS sg13_lv_nmos w=5u l=1u $ replica of the upper device
+xmcnd ncn VCN AVSS AVSS sg13_lv_nmos w=0.3u l=2.5u $ sets the cascode sources, W/L 0.12 against 1.7 in the replica above it
 
 * dump level
 xmdmp VDMP VDMP AVSS AVSS sg13_lv_nmos w=0.3u l=20u $ 0.3 to 0.4 V, both parked drains stay saturated
