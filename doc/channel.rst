@@ -40,8 +40,12 @@ crosses in window B. A larger LOP - LON gives a larger code, which opposes the
 input through the DAC.
 
 The SAR switches monotonically. Both arrays sample with every bottom plate at
-VREF. The MSB is the sign of TOPP - TOPN, and each later decision switches the
-next binary capacitor (8, 4, 2, 1 units of 16) of the higher side to AVSS. The
+VREF. The array delays SMP by 17 ns (tt, 11 to 32 ns over the corners and
+crossings) with two weak inverters on cmim units, so that its top plates
+still track LOP/LON while the cascodes deliver the last of window B's
+charge, and hold well before the MSB decision 62.5 ns later. The MSB is the
+sign of TOPP - TOPN, and each later decision switches the next binary
+capacitor (8, 4, 2, 1 units of 16) of the higher side to AVSS. The
 differential range at the top plates is ±VREF and the LSB is VREF/16, less the
 attenuation of the top-plate parasitics. The loop gain k is the change of
 LOP - LON over one period, in SAR LSBs, for one input LSB of error at X. It is
@@ -56,7 +60,7 @@ takes VBP in every auto-zero. The large coupling capacitor halves the noise
 that the floating gate picks up. The tail is twelve units of the bias replica
 and carries about 1.3 µA at tt (630 nA a side). With the SAR array and the
 CMFB capacitors, LOP/LON hold about 5 pF a side (Cint 4.2 pF). That puts k
-between 0.87 and 1.14 over the corners and the crossed supply and temperature
+between 0.86 and 1.13 over the corners and the crossed supply and temperature
 ends (gm_loop, schematic). k is counted in the LSB that the SAR array itself
 resolves, 5.99 mV, which is 4.1 % below VREF/16 because of the top-plate
 parasitics (gm_loop, every corner, schematic).
@@ -67,12 +71,22 @@ less the Gm VSG, the Gm PMOS gets VBP - VCP, and the cascode gets the rest.
 Both differences scale with absolute temperature. At 1.08 V and 85 °C with
 LOP at VCM + 0.1 V, the three get 156, 161 and 159 mV, against the 123 mV
 (4 UT) that each needs (operating point of the headroom bench at tt,
-schematic). The NMOS cascodes are 52/14 µm. Their gate VCN comes from a
-300 nA stack of a Gm NMOS replica and a cascode replica, which puts the
-cascode sources about 45 mV above the auto-zero level of X. The output
-resistance at LOP is at least 109.7 MOhm (headroom, ss at 85 °C and 1.32 V,
-schematic). The block rows are held at 0 and 85 °C by 1.08 and 1.32 V at
-every corner, as well as at the locked corners.
+schematic). Each NMOS cascode is a stacked pair on one gate, a 7.5/1.5 µm
+device under a 15/1 µm device. The upper one has three times the W/L, so
+the lower one runs at 40 to 60 mV and the pair has the output resistance of
+a much longer device with the channel charge of a short one. That matters
+because the Gm parks on the edge where SMP falls: charge that a cascode
+still passes after the park reaches the next sample (failure note "Recovery
+overshoot from charge that arrived after the sample"). VCN comes from 300 nA
+through a replica of the pair at a third of its width, standing on a long
+device whose gate is VCN too. That device holds the cascode sources a few
+UT above AVSS at every corner, so the Gm NMOS gets 26 to 70 mV over its
+4 UT in the windows and the rest of LOP's room goes to the pair. With LOP
+at VCM - 0.1 V the upper device keeps at least 27.7 mV over 4 UT (ss at
+85 °C and 1.32 V). The output resistance at LOP is at least 186 MOhm at VCM
+and 149 MOhm at VCM ± 0.1 V (headroom, ss at 85 °C and 1.32 V, schematic).
+The block rows are held at 0 and 85 °C by 1.08 and 1.32 V at every corner,
+as well as at the locked corners.
 
 Note that ngspice does not distinguish case in node names, so no inner node
 of a leaf may be named like one of its ports.
@@ -100,8 +114,9 @@ h.
 =========  ================================================================
 h          action
 =========  ================================================================
-0          SMP falls (SAR top plates hold). OCA/OCB low (Gm parked). ISO on,
-           CHA/CHB off, DAC at the code-15 pattern, TP/TN low
+0          SMP falls, and the SAR top plates hold about 17 ns later (tt).
+           OCA/OCB low (Gm parked). ISO on, CHA/CHB off, DAC at the
+           code-15 pattern, TP/TN low
 1          AZ rises. CKC toggles (MSB decision)
 2 to 5     each edge: the previous decision goes to SBP/SBN, then CKC toggles
 5          AZ falls
@@ -163,8 +178,10 @@ OCA_N, OCB_N    gm            complements of OCA, OCB
 WIN, WIN_N      gm            OCA or OCB: the CMFB tail in place of the
                               replica, drains not joined
 DUMP_N          gm            AZ or OCA or OCB: drains off the dump
-SMP, SMP_N      sar_array,    SAR top plates on LOP/LON. Also the connect
-                gm            phase of the CMFB refresh capacitors
+SMP, SMP_N      sar_array,    SAR top plates on LOP/LON, through the
+                gm            array's own delay of about 17 ns (SMP_N is
+                              not used there). Also the connect phase of
+                              the CMFB refresh capacitors
 RST             gm,           LOP/LON at VCM, CMFB control side at VTREP
                 loop_filter
 SBP[3:0]        sar_array     side P bottom plate of 8, 4, 2, 1 units at VREF

@@ -128,7 +128,7 @@ Figures come from the schematic unless they say extracted.
        ``integrator_loss_crossed``, ``loop_gain_crossed``,
        ``cm_refresh_crossed`` and ``cm_kick_crossed`` at 0 and 85 °C by
        1.08 and 1.32 V at every corner (margin at least 16.6 mV, LOP at
-       least 109.7 MOhm, loss at most 0.065 %, headroom and gm_loop benches)
+       least 186 MOhm, loss at most 0.29 %, headroom and gm_loop benches)
    * - R8
      - The input ratio could not fail on the schematic: CAC and each DAC
        bit were one instance with m, which also gave each group one
@@ -357,3 +357,9 @@ Figures come from the schematic unless they say extracted.
        cores (pending ``two_core_ci`` and ``function_cpu_per_us``).
      - doc/failures/ci-cpu-time.rst; the clean-clone two-core run of
        b4fcc78
+   * - V1
+     - Step 31 ns before the sample: the long NMOS cascodes passed window
+       B's charge after it; third code 30, 1.125 LSB off (tt).
+     - serious
+     - Stacked cascode pairs; the SAR samples 17 ns after the park.
+     - rows ``recovery``, ``recovery_crossed``, ``sample_late_charge``

@@ -71,7 +71,7 @@ Box-Muller, seeded from ``+seed``, so Verilator and Icarus give the same codes.
 
 The integrator loses a fraction ``loss`` of u once a period, at the sample
 (u is multiplied by 1 - loss). With the mean code tied to u, that is a gain of
-1 / (1 + loss / k), about 0.35 % low at the typical loss. While RST is high, u
+1 / (1 + loss / k), about 0.16 % low at the typical loss. While RST is high, u
 is held at 0 (LOP and LON at VCM) and no window counts.
 
 SAR and comparator
