@@ -149,12 +149,13 @@ block buffers its own controls with its own inverters, so a sequencer output
 never drives a switch gate directly. Every control that switches within a
 period also comes as its complement (suffix _N, and DN for DP), and the
 sequencer decodes the Gm's window and dump itself, so each gate signal in a
-block is exactly one inverter from its line. All the gate signals of one
-clock edge then switch within about 0.1 ns of each other, where the earlier
-chains of two to four gates spread them over half a nanosecond (runs of the
-function deck at tt with every node saved, schematic leaves and extracted
-array, before and after). Every gate
-that switches on its own is an edge that the transient must follow with
+block is exactly one inverter from its line. The SAR's sample switches are
+the exception, since they take SMP through the array's delay line. All the
+other gate signals of one clock edge switch within about 0.1 ns of each
+other, where the earlier chains of two to four gates spread them over half a
+nanosecond (runs of the function deck at tt with every node saved, schematic
+leaves and extracted array, before and after). Every gate that switches on
+its own is an edge that the transient must follow with
 steps of tens of picoseconds, so this, with fewer devices, cut the CPU time
 of the channel transient (doc/failures/ci-cpu-time.rst).
 

@@ -161,7 +161,7 @@ specification's limit.
      -
      - at most 1
      - transistors, ``offset``
-   * - code error from the third sample after a 0 to +45 mV step (LSB)
+   * - code error from the third sample after 0 to +45 mV steps at h = 1.0, 9.5 and 15.5 of the period (LSB)
      - 0.875
      - 0.750
      - 0.875
@@ -285,10 +285,13 @@ first-order loop. The dashed line marks the 500 Hz band.
 
 .. image:: recovery.png
 
-Recovery after a 0 to +45 mV step on transistors at tt, from the
-``recovery`` bench of the run above. The grey band is the final code ± 1
-LSB, and the dashed line marks the third sample after the step, from which
-the specification's limit applies.
+Recovery after 0 to +45 mV steps on transistors at tt, from the
+``recovery`` bench of the run above. The input steps at three phases of the
+loop period: 64 ns after SMP falls (h = 1.0), in the middle of window A
+(h = 9.5) and 31 ns before SMP falls (h = 15.5), and returns to 0 V between
+steps. The grey band is the final code (the mean of the codes from the fifth
+sample of every step on) ± 1 LSB, and the dashed line marks the third sample
+after the step, from which the specification's limit applies.
 
 .. image:: input_array.png
 

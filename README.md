@@ -117,31 +117,24 @@ codes are masked, and stops after its last code:
 | function | 41.1 µs | 3 | 123.3 µs |
 | gain (external input and test mode side by side) | 42.6 + 43.6 µs | 3 | 258.6 µs |
 | offset | 23.6 µs | 3 + 6 mismatch samples | 212.4 µs |
-| recovery | 25.6 µs | 3 | 76.8 µs |
+| recovery (steps at three phases of the period) | 47.6 µs | 3 + 2 at 85 °C and 1.08 V | 238.0 µs |
 | common_mode | 30.6 µs | 3 | 91.8 µs |
 | agreement (+40 mV and -40 mV side by side) | 2 × 23.6 µs | 1 | 47.2 µs |
-| all | | | 810.1 µs |
+| all | | | 971.3 µs |
 
-The function bench at tt took 18.1 CPU-s a simulated µs on commit b4fcc78
-(742 CPU-s for 41.1 µs) against 25.6 for the channel as landed (commit
-426a2c4, 1074 CPU-s for 42 µs), the two run side by side with nothing else on
-this machine; CPU time here rises by up to a factor of two with the load
-(doc/failures/ci-cpu-time.rst). Measured that way, one CI run's channel
-transients cost 810.1 µs × 18.1 = 14700 CPU-s, against 812.8 µs × 25.6 =
-20800 CPU-s for 426a2c4 (its 765.6 µs of channel benches and 47.2 µs of
-agreement). The aim of 8 is not met
-(`function_cpu_per_us` in `signoff/pending`). A clean-clone `.ci/run` of
-b4fcc78 restricted to two cores (`taskset -c 0,1`) had finished the function
-bench at its three corners after 35 minutes and was stopped; at that rate
-the channel transients alone need about 130 minutes on two cores, over the
-100 that leave room for the next rows (`two_core_ci`). The whole
-`.ci/run` on the eight cores of this machine took 52 min 33 s of wall time
-and 362 CPU-minutes of user time (clean clone of b4fcc78, the run of the
-table above). Earlier records gave 36 to 44 minutes and 252 to 309
-CPU-minutes for 426a2c4 and its parents, but on this machine today the
-channel as landed takes 21 CPU-s a µs for the first 14 µs of the function
-bench run alone where those records give 14.8 for the whole bench, so
-figures compare only within one day.
+The function bench at tt took 18.9 CPU-s a simulated µs on commit dba932c
+(775 CPU-s for 41.1 µs) against 17.5 for 2b6f1f8 (718 CPU-s), the two run
+side by side with nothing else on this machine. The SAR's sample delay and
+the cascode pairs cost that 8 %. An earlier pair gave 18.1 for b4fcc78 and
+25.6 for the channel as landed (426a2c4), and CPU time here rises by up to a
+factor of two with the load (doc/failures/ci-cpu-time.rst). Measured that
+way, one CI run's channel transients cost 971.3 µs × 18.9 = 18400 CPU-s. The
+aim of 8 is not met (`function_cpu_per_us` in `signoff/pending`). A
+clean-clone `.ci/run` of b4fcc78 restricted to two cores (`taskset -c 0,1`)
+had finished the function bench at its three corners after 35 minutes and
+was stopped; at that rate the channel transients alone need about 130
+minutes on two cores, and the recovery bench has since grown by 161 µs
+(`two_core_ci`). CI_WALL_PLACEHOLDER
 
 ## Use
 
