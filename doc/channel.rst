@@ -307,17 +307,17 @@ largest coupling from a plate to the other side's X.
 =======  ===========  ==============  =====  ========  =====================
 corner   worst draw   nominal array   k      loss      comparator offset
 =======  ===========  ==============  =====  ========  =====================
-tt       65.49 dB     72.02 dB        1.019  0.030 %   -0.0009 LSB
-ss_cold  65.84 dB     72.73 dB        0.913  0.026 %   -0.0007 LSB
-ff_hot   65.10 dB     71.20 dB        1.077  0.014 %   -0.0020 LSB
+tt       62.34 dB     71.19 dB        0.996  0.203 %   -0.0009 LSB
+ss_cold  62.58 dB     71.94 dB        0.862  0.185 %   -0.0008 LSB
+ff_hot   62.06 dB     70.35 dB        1.126  0.252 %   -0.0020 LSB
 =======  ===========  ==============  =====  ========  =====================
 
-These are ``signoff sim signoff/channel.toml model`` at each corner. Draw 10
-is the worst at all three, because the draws are the same agauss numbers
-scaled by the corner's capacitance. At tt the ten draws gave 69.19, 75.50,
-74.19, 74.47, 71.52, 78.25, 75.41, 70.28, 72.08 and 65.49 dB.
+These are the ``model`` bench of the clean-clone CI run of dba932c at each
+corner. Draw 9 is the worst at all three, because the draws are the same
+agauss numbers scaled by the corner's capacitance. At tt the ten draws gave
+80.11, 66.33, 67.87, 73.23, 74.40, 69.06, 75.76, 63.18, 62.34 and 79.44 dB.
 
-Even the nominal array stays near 72 dB because of its wiring. Each DAC bit
+Even the nominal array stays near 71 dB because of its wiring. Each DAC bit
 carries its own share of extracted coupling from its bottom-plate route to X,
 so the bit weights (P and N sides together) are off by up to 0.1 % of their
 ideal ratio. A model run of the ff_hot nominal file with every capacitor set
@@ -327,8 +327,7 @@ to its exact count of cu (outside the bench) raised the SNDR from 71.2 to
 Some things are left out. The coupling from INN to XP in phase A (about 2 fF,
 0.1 cu, in the extracted wiring) and the matching one from INP to XN are
 printed but not modelled. They change the gain by about 0.2 %, not the
-linearity. The integrator of the schematic gains slightly rather than
-losing (signed droop of -0.014 to -0.030 %), and the model takes the
-magnitude as a loss. The injection figure is a magnitude too, so offset_v
+linearity. The integrator of the schematic loses 0.19 to 0.25 % a period
+at the corners (signed droop), which the model takes as its loss. The injection figure is a magnitude too, so offset_v
 has no sign. The comparator offset is that of the schematic at the corner,
 with no device mismatch.

@@ -117,7 +117,7 @@ Electrical characteristics
 --------------------------
 
 The figures are those of the whole ``signoff run signoff/channel.toml`` that
-``.ci/run`` made on a clean clone of commit b4fcc78, with an empty HOME
+``.ci/run`` made on a clean clone of commit dba932c, with an empty HOME
 (SIGNOFF PASS). "Transistors" means the schematics of every leaf with
 estimated wire loads and the input array as extracted from its layout, with
 the sequencer in ngspice through ``d_cosim``. "Model" means the real-number
@@ -140,19 +140,19 @@ specification's limit.
    * - mean code at +20 mV against 21.5, 32 codes (LSB)
      - 0.063
      - 0.063
-     - 0.063
+     - 0.031
      - at most 0.5
      - transistors, ``function``
    * - gain error, mean codes at +40 mV and -40 mV (%)
      - 1.04
-     - 1.04
-     - 1.04
+     - 1.30
+     - 0.78
      - at most 3
      - transistors, ``gain``
    * - input-referred offset, shorted inputs (mV)
      - 0.00
-     - 0.00
      - 0.21
+     - 0.00
      - at most 1
      - transistors, ``offset``
    * - offset over 6 mismatch samples, worst (mV)
@@ -163,36 +163,48 @@ specification's limit.
      - transistors, ``offset``
    * - code error from the third sample after 0 to +45 mV steps at h = 1.0, 9.5 and 15.5 of the period (LSB)
      - 0.875
-     - 0.750
+     - 0.813
+     - 0.938
+     - at most 1
+     - transistors, ``recovery``
+   * - the same at 85 °C and 1.08 V (LSB)
+     -
+     - 0.875
      - 0.875
      - at most 1
      - transistors, ``recovery``
+   * - share of a period's charge that reaches LOP/LON after the SAR sample, 10 LSB of error (%)
+     - 0.124
+     - 0.134
+     - 0.132
+     - at most 0.3
+     - schematic, ``late_charge``
    * - input-referred noise of the unchopped Gm at 1 MHz (nV/rtHz)
-     - 68.9
-     - 65.5
-     - 78.5
+     - 67.3
+     - 65.2
+     - 74.1
      - at most 120 (stretch 80)
      - schematic with the extracted array, ``noise`` (.noise estimate)
    * - analog supply and reference power (µW)
-     - 3.69
+     - 3.95
      -
      -
      - at most 15
      - transistors, ``function``
    * - test-mode gain against external-input gain (%)
      - 0.66
-     - 1.05
-     - 0.66
+     - 0.92
+     - 0.79
      - at most 3
      - transistors, ``gain``
    * - SNDR, 80 mVpp at 90 Hz, 500 Hz band, worst of 10 array draws (dB)
-     - 62.4
+     - 62.3
      - 62.6
      - 62.1
      - at least 60
      - model, ``model``
    * - model gain against transistor gain at ±40 mV (%)
-     - 0.00
+     - 0.53
      -
      -
      - at most 1
@@ -216,21 +228,21 @@ specification's limit.
      - at least 45
      - schematic, ``stability``
    * - phase margin, common-mode loop (deg)
-     - 88.5
-     - 88.5
+     - 88.1
      - 88.3
+     - 87.9
      - at least 45
      - schematic, ``stability``
    * - loop gain k a period (SAR LSB per input LSB)
-     - 1.020
-     - 0.915
-     - 1.076
+     - 0.996
+     - 0.862
+     - 1.126
      - 0.8 to 1.2
      - schematic, ``gm_loop``
    * - integrator loss a period (%)
-     - 0.044
-     - 0.041
-     - 0.022
+     - 0.203
+     - 0.185
+     - 0.252
      - at most 0.5
      - schematic, ``gm_loop``
    * - comparator decision, 3 mV (ns)
@@ -262,7 +274,7 @@ The noise row is the .noise estimate of the unchopped Gm, with the noise
 gain of X (the extracted array and the routed 4 fF of the channel) and with
 the electrode's 10 kOhm resistors noiseless, since their noise is the
 source's. The integration windows take half of each period, so the
-channel's own input noise is √2 above it: 97.5, 92.6 and 111.0 nV/rtHz at
+channel's own input noise is √2 above it: 95.2, 92.2 and 104.8 nV/rtHz at
 tt, ss_cold and ff_hot (``channel_vn_nv`` of the ``noise`` bench in the run
 above), which the model uses. The stretch goal of 80 nV/rtHz is met at every
 corner.

@@ -38,21 +38,22 @@ through the stock OpenROAD flow of ihp-sg13g2 (`make logic`, `make flow`).
 ## Results
 
 The table is spec/table.md of the whole `signoff run signoff/channel.toml`
-that `.ci/run` made on a clean clone of commit b4fcc78 ("Comparator delay
-capacitors at 6.25 um, so the decision time at ss_cold stays at its earlier
-37.3 ns"), with an empty HOME, on the eight cores of this machine.
-It ended SIGNOFF PASS, and so did `signoff/input_array.toml` (DRC, LVS,
-extraction, the array's CAC to DAC ratio, its wiring couplings and the
-layout and schematic faults), and tcltest passed 280 of 280. Both planted
-faults of the channel were caught: the sequencer's unequal windows by the
-logic bench, and the MSB unit wired to bit 3 by the model's SNDR. The noise
-stretch goal is now met at every corner (78.5 nV/rtHz at ff_hot), since the
-bench leaves out its source resistors' noise and carries the routed wiring
-at X. The model's worst draw reads 62.1 to 62.6 dB where the earlier run read
-65.0 to 65.7: the re-routed array numbers its units differently in the
-extracted netlist, so each seed's mismatch lands on other units (the nominal
-array reads 71.2 dB at tt). Later commits changed only documents and one
-comment of the comparator.
+that `.ci/run` made on a clean clone of commit dba932c ("Channel notes,
+model notes and design review for the cascode pair and the delayed SAR
+sample"), with an empty HOME, on the eight cores of this machine. It ended
+SIGNOFF PASS, and so did `signoff/input_array.toml` (DRC, LVS, extraction,
+the array's CAC to DAC ratio, its wiring couplings and the layout and
+schematic faults), and tcltest passed 298 of 298. Both planted faults of the
+channel were caught: the sequencer's unequal windows by the logic bench, and
+the MSB unit wired to bit 3 by the model's SNDR. The recovery bench now steps
+at three phases of the loop period and reads at most 0.94 LSB, with no
+overshoot past the final code, at every corner and at 85 °C and 1.08 V. The
+NMOS cascode pairs and the SAR's delayed sample that made that possible also
+moved other rows, all inside their limits: the integrator loses 0.19 to
+0.29 % a period (was 0.01 to 0.08 %), k reads 0.86 at ss_cold (was 0.91),
+the gain error 1.30 % at ss_cold (was 1.04), the model agrees with the
+transistors within 0.53 % (was 0 %), and the power is 3.95 µW (was 3.69).
+Later commits changed only documents, the pending list and the plots.
 
 Worst is the worst corner's figure, and Least and Greatest span the corners,
 the crossed supply and temperature ends of the block rows, and the mismatch
@@ -64,43 +65,46 @@ as extracted from its layout, and the linearity row comes from the model.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | mean code at +20 mV against ideal, typical | at most 0.5 | 0.0625 | LSB | tt | 0.0625 | 0.0625 | met on the schematic |
-| mean code at +20 mV against ideal | at most 0.5 | 0.0625 | LSB | tt | 0.0625 | 0.0625 | met on the schematic |
-| gain error from the mean codes at +40 mV and -40 mV, array extracted | at most 3 | 1.0417 | % | tt | 1.0417 | 1.0417 | met on the schematic |
-| input-referred offset, shorted inputs | at most 1 | 0.20833 | mV | ff_hot | 0 | 0.20833 | met on the schematic |
-| input-referred offset over mismatch | at most 1 | 0.20833 | mV | tt sample 4 | 0 | 0.20833 | met on the schematic |
-| code error from the third loop sample after a 0 to +45 mV step | at most 1 | 0.875 | LSB | tt | 0.75 | 0.875 | met on the schematic |
-| input-referred thermal noise of the unchopped Gm at 1 MHz, with noise gain (.noise estimate) | at most 120 | 78.497 | nV/rtHz | ff_hot | 65.505 | 78.497 | met on the schematic |
-| stretch goal for the same noise | at most 80 | 78.497 | nV/rtHz | ff_hot | 65.505 | 78.497 | met on the schematic (stretch) |
-| analog supply and reference power | at most 15 | 3.6859 | uW | tt | 3.6859 | 3.6859 | met on the schematic |
-| gain from the test charge against external-input gain | at most 3 | 1.0526 | % | ss_cold | 0.6579 | 1.0526 | met on the schematic |
-| SNDR in 500 Hz for an 80 mVpp 90 Hz sine, on the model | at least 60 | 62.08 | dB | ff_hot | 62.08 | 62.6 | met on the schematic |
-| phase margin of the Gm in its auto-zero connection | at least 45 | 92 | deg | ss_cold | 92 | 95.42 | met on the schematic |
-| phase margin of the common-mode loop | at least 45 | 88.32 | deg | ff_hot | 88.32 | 88.51 | met on the schematic |
+| mean code at +20 mV against ideal | at most 0.5 | 0.0625 | LSB | tt | 0.03125 | 0.0625 | met on the schematic |
+| gain error from the mean codes at +40 mV and -40 mV, array extracted | at most 3 | 1.3021 | % | ss_cold | 0.78125 | 1.3021 | met on the schematic |
+| input-referred offset, shorted inputs | at most 1 | 0.20833 | mV | ss_cold | 0 | 0.20833 | met on the schematic |
+| input-referred offset over mismatch | at most 1 | 0.20833 | mV | tt sample 1 | 0 | 0.20833 | met on the schematic |
+| code error from the third loop sample after a 0 to +45 mV step | at most 1 | 0.9375 | LSB | ff_hot | 0.8125 | 0.9375 | met on the schematic |
+| input-referred thermal noise of the unchopped Gm at 1 MHz, with noise gain (.noise estimate) | at most 120 | 74.072 | nV/rtHz | ff_hot | 65.189 | 74.072 | met on the schematic |
+| stretch goal for the same noise | at most 80 | 74.072 | nV/rtHz | ff_hot | 65.189 | 74.072 | met on the schematic (stretch) |
+| analog supply and reference power | at most 15 | 3.9517 | uW | tt | 3.9517 | 3.9517 | met on the schematic |
+| gain from the test charge against external-input gain | at most 3 | 0.92348 | % | ss_cold | 0.6579 | 0.92348 | met on the schematic |
+| SNDR in 500 Hz for an 80 mVpp 90 Hz sine, on the model | at least 60 | 62.06 | dB | ff_hot | 62.06 | 62.58 | met on the schematic |
+| phase margin of the Gm in its auto-zero connection | at least 45 | 91.99 | deg | ss_cold | 91.99 | 95.42 | met on the schematic |
+| phase margin of the common-mode loop | at least 45 | 87.85 | deg | ff_hot | 87.85 | 88.34 | met on the schematic |
 | code error from the third valid code after a supply ramp from 0 V and the start-up reset, +20 mV | at most 1 | 0.5 | LSB | tt | 0.5 | 0.5 | met on the schematic |
-| mean-code gain of the model against the transistors | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
+| mean-code gain of the model against the transistors | at most 1 | 0.52632 | % | tt | 0.52632 | 0.52632 | met on the schematic |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 | count | tt | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | worst setup slack at slow and fast corners, 5% derate | at least 0 | 1.0116 | ns | tt | 1.0116 | 1.0116 | met |
 | worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1269 | ns | tt | 0.1269 | 0.1269 | met |
 | detailed-route and antenna violations | at most 0 | 0 | count | tt | 0 | 0 | met |
-| smallest VDS less 4 UT over the Gm and cascode stack, LOP at VCM and VCM +- 0.1 V | at least 0 | 21.088 | mV | ss_cold | 21.088 | 35.306 | met on the schematic |
-| output resistance at LOP in the window connection | at least 100 | 117.99 | MOhm | ff_hot | 117.99 | 157.75 | met on the schematic |
-| differential loss of the integrator per period, hold and windows | at most 0.5 | 0.043507 | % | tt | 0.022398 | 0.043507 | met on the schematic |
-| loop gain per period, in SAR LSB for one input LSB | at least 0.8, at most 1.2 | 0.91489 |  | ss_cold | 0.91489 | 1.0761 | met on the schematic |
-| LOP/LON common mode against VCM 10 periods after a common-mode kick | at most 20 | 11.639 | mV | ff_hot | 7.6597 | 11.639 | met on the schematic |
-| size of that common-mode kick, so that the refresh row has something to pull back | at least 40 | 51.223 | mV | ss_cold | 51.223 | 59.39 | met on the schematic |
-| smallest VDS less 4 UT over the Gm and cascode stack, at 0 and 85 C by 1.08 and 1.32 V | at least 0 | 16.56 | mV | ff_hot temp=0 vdd=1.08 | 16.56 | 36.518 | met on the schematic |
-| output resistance at LOP, at 0 and 85 C by 1.08 and 1.32 V | at least 100 | 109.78 | MOhm | ss_cold temp=85 vdd=1.32 | 109.78 | 191.87 | met on the schematic |
-| differential loss of the integrator per period, at 0 and 85 C by 1.08 and 1.32 V | at most 0.5 | 0.081897 | % | ss_cold temp=85 vdd=1.32 | 0.013091 | 0.081897 | met on the schematic |
-| loop gain per period in SAR LSB, at 0 and 85 C by 1.08 and 1.32 V | at least 0.8, at most 1.2 | 1.142 |  | ff_hot temp=0 vdd=1.32 | 0.87149 | 1.142 | met on the schematic |
-| LOP/LON common mode against VCM after the common-mode kick, at 0 and 85 C by 1.08 and 1.32 V | at most 20 | 12.897 | mV | ff_hot temp=0 vdd=1.32 | 6.5599 | 12.897 | met on the schematic |
-| size of the common-mode kick, at 0 and 85 C by 1.08 and 1.32 V | at least 40 | 48.402 | mV | ss_cold temp=85 vdd=1.32 | 48.402 | 62.725 | met on the schematic |
-| LOP/LON common mode against VCM in the first window after the start-up reset | at most 20 | 3.4285 | mV | ff_hot | 1.6817 | 3.4285 | met on the schematic |
+| smallest VDS less 4 UT over the Gm and cascode stack, LOP at VCM and VCM +- 0.1 V | at least 0 | 21.088 | mV | ss_cold | 21.088 | 35.307 | met on the schematic |
+| output resistance at LOP in the window connection | at least 100 | 211.73 | MOhm | ff_hot | 211.73 | 354.44 | met on the schematic |
+| differential loss of the integrator per period, hold and windows | at most 0.5 | 0.25233 | % | ff_hot | 0.18508 | 0.25233 | met on the schematic |
+| loop gain per period, in SAR LSB for one input LSB | at least 0.8, at most 1.2 | 0.86168 |  | ss_cold | 0.86168 | 1.1261 | met on the schematic |
+| LOP/LON common mode against VCM 10 periods after a common-mode kick | at most 20 | 12.998 | mV | ff_hot | 2.9075 | 12.998 | met on the schematic |
+| size of that common-mode kick, so that the refresh row has something to pull back | at least 40 | 55.284 | mV | ss_cold | 55.284 | 67.615 | met on the schematic |
+| smallest VDS less 4 UT over the Gm and cascode stack, at 0 and 85 C by 1.08 and 1.32 V | at least 0 | 16.56 | mV | ff_hot temp=0 vdd=1.08 | 16.56 | 35.967 | met on the schematic |
+| output resistance at LOP, at 0 and 85 C by 1.08 and 1.32 V | at least 100 | 186.36 | MOhm | ss_cold temp=85 vdd=1.32 | 186.36 | 411.34 | met on the schematic |
+| differential loss of the integrator per period, at 0 and 85 C by 1.08 and 1.32 V | at most 0.5 | 0.28749 | % | ff_hot temp=85 vdd=1.08 | 0.18508 | 0.28749 | met on the schematic |
+| loop gain per period in SAR LSB, at 0 and 85 C by 1.08 and 1.32 V | at least 0.8, at most 1.2 | 0.86168 |  | ss_cold temp=0 vdd=1.08 | 0.86168 | 1.1261 | met on the schematic |
+| LOP/LON common mode against VCM after the common-mode kick, at 0 and 85 C by 1.08 and 1.32 V | at most 20 | 12.998 | mV | ff_hot temp=85 vdd=1.32 | 2.9075 | 12.998 | met on the schematic |
+| size of the common-mode kick, at 0 and 85 C by 1.08 and 1.32 V | at least 40 | 55.283 | mV | ss_cold temp=85 vdd=1.08 | 55.283 | 67.615 | met on the schematic |
+| share of a period's charge on LOP/LON that reaches it after the SAR sample, 10 LSB of error | at most 0.3 | 0.1339 | % | ss_cold | 0.12417 | 0.1339 | met on the schematic |
+| share of a period's charge that reaches LOP/LON after the SAR sample, at 0 and 85 C by 1.08 and 1.32 V | at most 0.3 | 0.16096 | % | ff_hot temp=0 vdd=1.32 | 0.07996 | 0.16096 | met on the schematic |
+| LOP/LON common mode against VCM in the first window after the start-up reset | at most 20 | 7.0106 | mV | ff_hot | 2.2247 | 7.0106 | met on the schematic |
 | mean code at +20 mV against ideal, at +20 mV and at -20 mV input common mode | at most 0.5 | 0.1 | LSB | tt | 0.1 | 0.1 | met on the schematic |
-| LOP/LON common mode against VCM after 10 periods at each input common mode | at most 100 | 30.927 | mV | ff_hot | 26.282 | 30.927 | met on the schematic |
+| code error from the third loop sample after 0 to +45 mV steps at three phases of the period, at 85 C and 1.08 V | at most 1 | 0.875 | LSB | ss_cold temp=85 vdd=1.08 | 0.875 | 0.875 | met on the schematic |
+| LOP/LON common mode against VCM after 10 periods at each input common mode | at most 100 | 25.134 | mV | ff_hot | 16.871 | 25.134 | met on the schematic |
 | CKC edge to a valid OUT for 3 mV of either sign, input common mode 0.40 V and 0.60 V | at most 45 | 37.255 | ns | ss_cold | 11.577 | 37.255 | met on the schematic |
 | wrong decisions of the SAR array and comparator over 25 decisions of five known inputs | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| differential charge returned to LOP/LON when the top plates reconnect | at most 1.5 | 0.1714 | fC | ff_hot | 0.1239 | 0.1714 | met on the schematic |
+| differential charge returned to LOP/LON when the top plates reconnect | at most 1.5 | 0.21236 | fC | ff_hot | 0.09033 | 0.21236 | met on the schematic |
 | CAC against the DAC, from the balance codes at +40 mV and -40 mV (input_array and dac_driver) | at most 0.2 | 0.043318 | % | tt | 0.032237 | 0.043318 | met on the schematic |
 | input-side switch injection through the source resistance, referred to the input | at most 300 | 6.4663 | uV | ss_cold | 3.8892 | 6.4663 | met on the schematic |
 | DAC bottom plates settled to 0.1 % of VREF after a bit change | at most 30 | 22.943 | ns | ss_cold | 14.171 | 22.943 | met on the schematic |
@@ -134,7 +138,10 @@ clean-clone `.ci/run` of b4fcc78 restricted to two cores (`taskset -c 0,1`)
 had finished the function bench at its three corners after 35 minutes and
 was stopped; at that rate the channel transients alone need about 130
 minutes on two cores, and the recovery bench has since grown by 161 µs
-(`two_core_ci`). CI_WALL_PLACEHOLDER
+(`two_core_ci`). The whole `.ci/run` on the eight
+cores of this machine took 64 min 58 s of wall time and 440 CPU-minutes of
+user time (clean clone of dba932c, the run of the table above), against
+52 min 33 s and 362 CPU-minutes for b4fcc78.
 
 ## Use
 
