@@ -36,7 +36,9 @@ Figures come from the schematic unless they say extracted.
      - The PMOS gates are coupled from X through Cc and take VBP in every
        auto-zero, so the stack gets the whole supply less the tail.
      - ``headroom`` bench (operating point and .tf of gm, loop_filter and
-       bias) at every corner, rows ``headroom_vds`` and ``lop_resistance``
+       bias) at every corner, rows ``headroom_vds`` (the NMOS cascode pair
+       by its upper device) and ``lop_resistance``; the bench also prints
+       the resistance at VCM ± 0.1 V, at least 149 MOhm
    * - R2
      - The integrator holds the code, so a loss of its charge is a gain error
        of about -ε/k. A 50 fF refresh capacitor on LOP/LON alone gives
