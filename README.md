@@ -46,8 +46,10 @@ the array's CAC to DAC ratio, its wiring couplings and the layout and
 schematic faults), and tcltest passed 298 of 298. Both planted faults of the
 channel were caught: the sequencer's unequal windows by the logic bench, and
 the MSB unit wired to bit 3 by the model's SNDR. The recovery bench now steps
-at three phases of the loop period and reads at most 0.94 LSB, with no
-overshoot past the final code, at every corner and at 85 °C and 1.08 V. The
+at three phases of the loop period and reads at most 0.94 LSB at every
+corner and at 85 °C and 1.08 V. Each remaining error is a settled code of 28
+against a final of 28.81 to 28.94, and no code of 30 comes from the third
+loop sample on. The
 NMOS cascode pairs and the SAR's delayed sample that made that possible also
 moved other rows, all inside their limits: the integrator loses 0.19 to
 0.29 % a period (was 0.01 to 0.08 %), k reads 0.86 at ss_cold (was 0.91),
