@@ -48,7 +48,8 @@ Attempts
    much wider upper one (7.5/1.5 µm and 60/1 µm), and the SAR's sample
    moved about 17 ns after the park. The late share fell to 0.12 to 0.21 %,
    the output resistance rose to 696 MOhm, and the recovery bench read
-   0.94, 0.81 and 0.94 LSB at tt, ss_cold and ff_hot with no code of 30.
+   0.94, 0.81 and 0.94 LSB at tt, ss_cold and ff_hot, with no code of 30
+   from the third sample on.
    A review found the upper device 30 to 65 mV short of 4 UT at LOP =
    VCM - 0.1 V at tt and ss: the lower device took 92 to 131 mV, and the
    headroom bench, which took LOP - SNP across the pair, did not see it.
@@ -84,3 +85,9 @@ loss per period rose from 0.044 % to 0.20 % at tt and 0.29 % at its worst
 crossed end (``gm_loop``, limit 0.5 %), and k at ss_cold fell from 0.93 to
 0.86 (limit 0.8). The noise fell slightly (67.3 nV/rtHz at tt, was 68.9), and
 the phase margins are unchanged.
+
+The recovery bench reads 0.875, 0.8125 and 0.9375 LSB at tt, ss_cold and
+ff_hot, and 0.875 at ss and ff at 85 °C and 1.08 V (clean-clone CI run of
+dba932c). Each of these is a settled code of 28 against a final of 28.81 to
+28.94. At ff_hot, where k is 1.13, the first full period still overshoots to
+30 at the first or second sample, which the specification does not judge.
