@@ -2,13 +2,16 @@ Recovery overshoot from charge that arrived after the sample
 ============================================================
 
 After a 0 to +45 mV step 31 ns before SMP fell (h = 15.5), the codes from
-the first loop sample read 15, 28, 30, 29 at tt. Against a final of 28.875
-the 30 of the third sample is 1.125 LSB off, over the specification's 1 LSB.
-The same held at ss and ff at 85 °C and 1.08 V (16, 26, 30 and 15, 28, 30),
-and ff_hot sat on the limit. The recovery bench stepped at one phase only,
-64 ns after SMP fell, where the overshoot lands on the second sample, which
-is not judged. So the bench now steps at h = 1.0, 9.5 and 15.5 and judges
-every step against a final of 16 settled codes.
+the first loop sample read 15, 28, 30, 29 at tt (the recovery deck of that
+time with its step moved to 9.5046 µs, schematic with the array extracted).
+Against a final of 28.875 the 30 of the third sample is 1.125 LSB off, over
+the specification's 1 LSB. The same deck read 16, 26, 30 and 15, 28, 30 at
+ss and ff at 85 °C and 1.08 V, and ff_hot sat on the limit. The recovery
+bench stepped at one phase only, 64 ns after SMP fell, where the overshoot
+lands on the second sample, which is not judged. So the bench now steps at
+h = 1.0, 9.5 and 15.5 and judges every step against a final of 16 settled
+codes. On the design of that time it read 16, 28, 30, 29 for the h = 15.5
+step at tt, 1.125 LSB (commit 889402d).
 
 Cause
 -----
